@@ -1,0 +1,144 @@
+* kick.sp: held step and threshold against level and lat timing
+* ------------------------------------------------------------------
+* kick.sp: sampler kickback and hold-step bench
+* ------------------------------------------------------------------
+* The photodiode integrates a current that starts at 7 ns, so vin ramps at
+* the eight-bit-run slope across the v2 hold at 8 ns and the v1 hold at
+* 10 ns. The step held for sense amplifier 1 is read at 0.72 and 0.98 V. The threshold is then bisected on the
+* current with lat from phase_gen and with bench lat sources that repeat
+* its edges, once on time and once 200 ps late.
+
+.include circuit/trim_bank.sp
+.include circuit/sense_amp.sp
+.include circuit/sampler.sp
+.include circuit/sr_latch.sp
+.include circuit/phase_gen.sp
+.include circuit/rx_core.sp
+
+.param inet=8u level=0.72 start=0.63 bench_lat=0 tl1=0.2n tl2=0.25n
+.option method=gear reltol=1e-4
+
+* supplies and clocks
+vdd  vdd  0 {vdd}
+vpd  vpd  0 {vpd}
+vcp  cp0  0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)
+vcn  cn0  0 pulse({vdd} 0 0 50p 50p 1.95n 4n)
+rcp  cp0  clk_p 200
+rcn  cn0  clk_n 200
+vd0  duty0 0 {vdd}
+vd1  duty1 0 {vdd}
+
+* sense-amplifier bias
+ibs  vdd  bias 10u
+xmbs bias bias 0 0 sg13_lv_nmos w=2u l=0.5u
+vhi  hi 0 {vdd}
+
+* photodiode with a constant net current
+ipd  vpd  vin pwl(0 0 7n 0 7.1n {inet})
+cpd  vin  vpd 420f
+xpd  vin  vpd dantenna l=1u w=1u
+
+* lat from phase_gen, or from bench sources with 40 ps edges
+* tl1 and tl2 are the lat1 rising and lat2 falling edges after clk_p falls.
+xpg clk_p clk_n duty0 duty1 phi1 phi1_b phi2 phi2_b lat1 lat2 vdd 0 phase_gen
+rg1  lat1 la1 {bench_lat ? 1e12 : 1m}
+rg2  lat2 la2 {bench_lat ? 1e12 : 1m}
+vb1  lb1 0 pulse(0 {vdd} {2.025n+tl1-20p} 40p 40p 1.96n 4n)
+vb2  lb2 0 pulse({vdd} 0 {2.025n+tl2-20p} 40p 40p 1.96n 4n)
+rb1  lb1 la1 {bench_lat ? 100 : 1e12}
+rb2  lb2 la2 {bench_lat ? 100 : 1e12}
+
+xc  vin phi1 phi1_b phi2 phi2_b la1 la2 bias
++   0 0 0 0 0 hi 0 0 0 0 0 hi 0 0 0 0 0 hi 0 0 0 0 0 hi
++   o1p o1n o2p o2n vdd 0 rx_core
+xl1 o1p o1n d1 d1b vdd 0 sr_latch
+xl2 o2p o2n d2 d2b vdd 0 sr_latch
+
+.ic v(vin)={start} v(xc.v1)={start} v(xc.v2)={start} v(d1)=0 v(d1b)={vdd} v(d2)=0 v(d2b)={vdd} v(lat1)=0 v(lat2)={vdd}
+
+.control
+save vin clk_p la1 la2 o1p o1n xc.v1 xc.v2 vdd
+
+* held step at the v1 hold near 10 ns, ramp centred on each level
+let slope = 8u/490f
+foreach lv 0.72 0.98
+  let st = $lv - slope*2.03n
+  alterparam start = $&st
+  alterparam inet = 8u
+  reset
+  tran 5p 11.5n
+  let half = v(vdd)[0]/2
+  meas tran tl when v(la1)=$&half rise=1 td=9.5n
+  meas tran v1 find v(xc.v1) at=$&tl
+  meas tran v2 find v(xc.v2) at=$&tl
+  let held = (v1 - v2)*1000
+  echo "held step at $lv: $&held mV"
+  if $lv = 0.72
+    set step_lo = "$&held"
+  else
+    set step_hi = "$&held"
+  end
+  meas tran tck when v(clk_p)=$&half fall=1 td=9.5n
+  meas tran tr1 when v(la1)=$&half rise=1 td=9.5n
+  meas tran tf2 when v(la2)=$&half fall=1 td=9.5n
+  let d1 = tr1 - tck
+  let d2 = tf2 - tck
+  set lat1_at = "$&d1"
+  set lat2_at = "$&d2"
+end
+echo "step_lo_mv = $step_lo"
+echo "step_hi_mv = $step_hi"
+let spread = abs($step_hi - $step_lo)
+echo "step_spread_mv = $&spread"
+
+* threshold at 0.98 V, on time and with lat 200 ps late
+alterparam start = 0.98
+foreach mode 0 1 2
+  if $mode = 0
+    alterparam bench_lat = 0
+  else
+    alterparam bench_lat = 1
+    let a1 = $lat1_at + ($mode - 1)*200p
+    let a2 = $lat2_at + ($mode - 1)*200p
+    alterparam tl1 = $&a1
+    alterparam tl2 = $&a2
+  end
+  set lo = -3u
+  set hi = 3u
+  repeat 10
+    let mid = ($lo + $hi)/2
+    set midv = "$&mid"
+    alterparam inet = $midv
+    reset
+    tran 5p 11.6n
+    meas tran tl when v(la1)=0.6 rise=1 td=9.5n
+    meas tran v1 find v(xc.v1) at=$&tl
+    meas tran v2 find v(xc.v2) at=$&tl
+    meas tran op find v(o1p) at=11.55n
+    meas tran on find v(o1n) at=11.55n
+    let held = (v1 - v2)*1000
+    set heldv = "$&held"
+    if op lt on
+      set hi = "$midv"
+    else
+      set lo = "$midv"
+    end
+  end
+  echo "threshold mode $mode: $heldv mV"
+  if $mode = 0
+    set th0 = "$heldv"
+  end
+  if $mode = 1
+    set th1 = "$heldv"
+  end
+  if $mode = 2
+    set th2 = "$heldv"
+  end
+end
+let shift = abs($th2 - $th1)
+let own = abs($th1 - $th0)
+echo "threshold_mv = $th0"
+echo "bench_lat_error_mv = $&own"
+echo "threshold_shift_mv = $&shift"
+.endc
+.end

@@ -1,0 +1,104 @@
+powerup: DC loop start-up with 80 uA of light
+* ------------------------------------------------------------------
+* powerup.sp: DC loop start-up with 80 uA of light
+* ------------------------------------------------------------------
+
+.include benches/parts/photodiode.sp
+.include benches/parts/controls.sp
+.include circuit/rx_core.sp
+
+* Newton needs a 1 Tohm shunt on every node to find the operating point
+* of the loop together with the comparators. Without it ngspice falls back
+* to a transient operating point that leaves vin up to 0.25 V off vset.
+.option rshunt=1e12
+
+.param imean = 80u
+
+* ==================================================================
+* Supplies
+* ==================================================================
+* The supply, the photodiode bias, the bias current and the clock
+* amplitude all ramp together over 10 ns.
+vvdd    vdd  0 pwl(0 0 10n {vdd})
+vvpd    vpd  0 pwl(0 0 10n {vpd})
+iibias  vdd  ibias pwl(0 0 10n 10u)
+
+* clock pair
+vunit_p unit_p 0 pulse(0 1 1n 50p 50p 1.95n 4n)
+vunit_n unit_n 0 pulse(1 0 1n 50p 50p 1.95n 4n)
+bclk_p  src_p 0 v = v(vdd) * v(unit_p)
+bclk_n  src_n 0 v = v(vdd) * v(unit_n)
+rclk_p  src_p clk_p 200
+rclk_n  src_n clk_n 200
+
+* ==================================================================
+* Receiver, loop deck
+* ==================================================================
+vpat    pat 0 0
+xpd     vpd vin pat photodiode imean={imean} iswing=0
+xvset   vset vset_source
+xduty   duty0 duty1 duty_word code=1
+xtrim1a t1a0 t1a1 t1a2 t1a3 t1a4 t1a5 trim_word code=32
+xtrim1b t1b0 t1b1 t1b2 t1b3 t1b4 t1b5 trim_word code=32
+xtrim2a t2a0 t2a1 t2a2 t2a3 t2a4 t2a5 trim_word code=32
+xtrim2b t2b0 t2b1 t2b2 t2b3 t2b4 t2b5 trim_word code=32
+
+xbias   ibias sabias nbias vdd 0 bias
+xphase  clk_p clk_n duty0 duty1 phi1 phi1_b phi2 phi2_b lat1 lat2 vdd 0 phase_gen
+xcore   vin phi1 phi1_b phi2 phi2_b lat1 lat2 sabias
++ t1a0 t1a1 t1a2 t1a3 t1a4 t1a5 t1b0 t1b1 t1b2 t1b3 t1b4 t1b5
++ t2a0 t2a1 t2a2 t2a3 t2a4 t2a5 t2b0 t2b1 t2b2 t2b3 t2b4 t2b5
++ o1p o1n o2p o2n vdd 0 rx_core
+vsnk    vin snk 0
+xloop   vin snk vset nbias phi1 phi2 vdd 0 dc_loop
+
+* comparator outputs, no latches in the loop deck
+xco1p   o1p 0 cparasitic c=2f
+xco1n   o1n 0 cparasitic c=2f
+xco2p   o2p 0 cparasitic c=2f
+xco2n   o2n 0 cparasitic c=2f
+
+* ==================================================================
+* Run and figures
+* ==================================================================
+* Sink current is averaged over whole clock periods from the event, the
+* final level over the last 7 periods of the record.
+.control
+set wr_vecnames
+set wr_singlescale
+save v(vin) v(vset) i(vsnk)
+tran 0.25n 3.03u
+wrdata loop.txt v(vin) v(vset) i(vsnk)
+
+* period averages on a uniform grid
+linearize v(vin) v(vset) i(vsnk)
+let event    = 0
+let period   = 4n
+let dt       = time[1] - time[0]
+let per      = floor(period/dt + 0.5)
+let charge   = integ(i(vsnk))
+let volts    = integ(v(vin) - v(vset))
+let last     = length(time) - 1
+let first    = floor(event/dt + 0.5)
+let count    = floor((last - first)/per)
+let averages = vector(count)
+let k = 0
+while k < count
+  let averages[k] = (charge[first + per*k + per] - charge[first + per*k])/period
+  let k = k + 1
+end
+
+* levels and overshoot
+let initial   = 0
+let final     = (charge[last] - charge[last - 7*per])/(7*period)
+let overshoot = 100*(vecmax(averages) - final)/(final - initial)
+let overshoot = overshoot*(overshoot gt 0)
+echo "overshoot_pct = $&overshoot"
+
+* vin mean 3 us after the event
+let start  = first + floor(3u/dt + 0.5)
+let settle = 1000*abs(volts[start + 7*per] - volts[start])/(7*period)
+echo "settle_mv = $&settle"
+.endc
+
+.end

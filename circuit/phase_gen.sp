@@ -1,0 +1,72 @@
+* ------------------------------------------------------------------
+* phase_gen.sp: non-overlapping sample phases and comparator clocks
+* ------------------------------------------------------------------
+* phi1 tracks while clk_p is high and holds at the clk_p falling edge.
+* Its rising edge waits for a slow inverter on clk_n, whose load duty0
+* and duty1 switch, so only the rising edges are chopped. phi2 mirrors it.
+* lat1 and lat2 come from an SR latch set after phi1_b rises and reset
+* after phi2_b rises. The set and reset pulses are gated by the clocks,
+* so they never overlap.
+
+.subckt phase_gen clk_p clk_n duty0 duty1 phi1 phi1_b phi2 phi2_b lat1 lat2 vdd vss
+
+* delay for phi1, delayed clk_p from clk_n
+* The slow PMOS (0.6u/0.64u) sets a non-overlap of 0.39 ns with both loads
+* off. duty0 adds 2 fF (68 ps) and duty1 4.6 fF (122 ps), so the four codes
+* give 0.39, 0.46, 0.51 and 0.58 ns at typ.
+xdp1 dl1 clk_n vdd vdd sg13_lv_pmos w=0.6u l=0.64u
+xdn1 dl1 clk_n vss vss sg13_lv_nmos w=0.3u l=0.5u
+xw01 dl1 duty0 m01 vss sg13_lv_nmos w=0.6u l=0.13u
+xc01 m01 vss cap_cmim w=1.14u l=1.14u
+xw11 dl1 duty1 m11 vss sg13_lv_nmos w=0.6u l=0.13u
+xc11 m11 vss cap_cmim w=1.75u l=1.75u
+
+* phi1, the hold edge is one NAND after clk_p falls
+xa1 phi1_b clk_p vdd vdd sg13_lv_pmos w=2u l=0.13u
+xb1 phi1_b dl1   vdd vdd sg13_lv_pmos w=4u l=0.13u
+xc1 phi1_b clk_p a1  vss sg13_lv_nmos w=2u l=0.13u
+xd1 a1     dl1   vss vss sg13_lv_nmos w=4u l=0.13u
+xe1 phi1 phi1_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xf1 phi1 phi1_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* delay for phi2, delayed clk_n from clk_p
+xdp2 dl2 clk_p vdd vdd sg13_lv_pmos w=0.6u l=0.64u
+xdn2 dl2 clk_p vss vss sg13_lv_nmos w=0.3u l=0.5u
+xw02 dl2 duty0 m02 vss sg13_lv_nmos w=0.6u l=0.13u
+xc02 m02 vss cap_cmim w=1.14u l=1.14u
+xw12 dl2 duty1 m12 vss sg13_lv_nmos w=0.6u l=0.13u
+xc12 m12 vss cap_cmim w=1.75u l=1.75u
+
+* phi2, the hold edge is one NAND after clk_n falls
+xa2 phi2_b clk_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xb2 phi2_b dl2   vdd vdd sg13_lv_pmos w=4u l=0.13u
+xc2 phi2_b clk_n a2  vss sg13_lv_nmos w=2u l=0.13u
+xd2 a2     dl2   vss vss sg13_lv_nmos w=4u l=0.13u
+xe2 phi2 phi2_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xf2 phi2 phi2_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* set after the phi1 hold, reset after the phi2 hold (active low)
+xsa set_b phi1_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xsb set_b clk_n  vdd vdd sg13_lv_pmos w=2u l=0.13u
+xsc set_b phi1_b s1  vss sg13_lv_nmos w=2u l=0.13u
+xsd s1    clk_n  vss vss sg13_lv_nmos w=2u l=0.13u
+xra rst_b phi2_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrb rst_b clk_p  vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrc rst_b phi2_b r1  vss sg13_lv_nmos w=2u l=0.13u
+xrd r1    clk_p  vss vss sg13_lv_nmos w=2u l=0.13u
+
+* lat1 and lat2, NAND latch
+* lat1 rises two gates after phi1_b and lat2 falls one gate later, so the
+* evaluation of one sense amplifier and the reset of the other overlap.
+* 4u devices drive each lat line (about 25 fF of tail switch and reset
+* PMOS gates) in 30 ps, and lat1 rises 125 ps after the hold edge at typ.
+xla lat1 set_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xlb lat1 lat2  vdd vdd sg13_lv_pmos w=4u l=0.13u
+xlc lat1 set_b l1  vss sg13_lv_nmos w=4u l=0.13u
+xld l1   lat2  vss vss sg13_lv_nmos w=4u l=0.13u
+xma lat2 rst_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmb lat2 lat1  vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmc lat2 rst_b l2  vss sg13_lv_nmos w=4u l=0.13u
+xmd l2   lat1  vss vss sg13_lv_nmos w=4u l=0.13u
+
+.ends phase_gen

@@ -1,0 +1,42 @@
+* ------------------------------------------------------------------
+* trim_bank.sp: binary-weighted offset trim capacitors
+* ------------------------------------------------------------------
+* Each bit is a MIM capacitor into a middle node that an NMOS switch
+* grounds. A second MIM from the middle node to vss sets the switched
+* share, so the low bits switch a fraction of the smallest MIM
+* (1.3 um2, 2 fF). Only MIM and a grounded or open switch take part, so
+* the weight holds over the node's whole swing.
+* Switched weights at typ: 0.154 0.304 0.633 1.23 2.46 4.93 fF.
+
+.subckt trim_bank node t0 t1 t2 t3 t4 t5 vdd vss
+
+* bit 0, smallest MIM over a 27 fF divider
+xc0  node m0 cap_cmim w=1.14u l=1.14u
+xd0  m0  vss cap_cmim w=4.2u  l=4.2u
+xs0  m0  t0  vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* bit 1
+xc1  node m1 cap_cmim w=1.14u l=1.14u
+xd1  m1  vss cap_cmim w=2.85u l=2.85u
+xs1  m1  t1  vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* bit 2, unit cell that bits 3 and 4 scale by area
+xc2  node m2 cap_cmim w=1.14u l=1.14u
+xd2  m2  vss cap_cmim w=1.75u l=1.75u
+xs2  m2  t2  vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* bit 3, 2 units
+xc3  node m3 cap_cmim w=1.14u l=2.28u
+xd3  m3  vss cap_cmim w=1.75u l=3.5u
+xs3  m3  t3  vss vss sg13_lv_nmos w=0.3u  l=0.13u
+
+* bit 4, 4 units
+xc4  node m4 cap_cmim w=2.28u l=2.28u
+xd4  m4  vss cap_cmim w=3.4u  l=3.4u
+xs4  m4  t4  vss vss sg13_lv_nmos w=0.6u  l=0.13u
+
+* bit 5, MIM alone, 4.9 fF
+xc5  node m5 cap_cmim w=1.88u l=1.88u
+xs5  m5  t5  vss vss sg13_lv_nmos w=0.6u  l=0.13u
+
+.ends trim_bank
