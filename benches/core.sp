@@ -1,4 +1,4 @@
-* core.sp: decision path on the photodiode model
+Haadex core: decision path on the photodiode, alternating eight-bit runs
 * ------------------------------------------------------------------
 * core.sp: decision path bench on the photodiode model
 * ------------------------------------------------------------------
@@ -6,14 +6,10 @@
 * The mean is sunk by an ideal bench source, so no loop holds vin and
 * the pattern starts with a four-bit half run to centre vin on 0.85 V.
 
-.include circuit/trim_bank.sp
-.include circuit/sense_amp.sp
-.include circuit/sampler.sp
-.include circuit/sr_latch.sp
-.include circuit/phase_gen.sp
 .include circuit/rx_core.sp
+.include benches/parts/photodiode.sp
 
-.param imean=80u iswing=6u talign=52p nbits=68
+.param imean=80u iswing=6u talign=52p
 .param tbit=2n tedge=100p
 .option method=gear reltol=1e-4
 
@@ -38,9 +34,8 @@ xmbs bias bias 0 0 sg13_lv_nmos w=2u l=0.5u
 vhi  hi 0 {vdd}
 
 * photodiode and mean sink
-ipd  vpd  vin pulse({imean+iswing} {imean-iswing} {2.025n+talign+6n-tedge/2} {tedge} {tedge} {8*tbit-tedge} {16*tbit})
-cpd  vin  vpd 420f
-xpd  vin  vpd dantenna l=1u w=1u
+vpat pat  0 pulse(1 -1 {2.025n+talign+6n-tedge/2} {tedge} {tedge} {8*tbit-tedge} {16*tbit})
+xpd  vpd  vin pat photodiode imean={imean} iswing={iswing}
 isk  vin  0   {imean}
 
 * decision path
@@ -62,11 +57,10 @@ xi2n q2 d2 0   0   sg13_lv_nmos w=0.3u l=0.13u
 .control
 save vin d1 d2 clk_p phi1_b phi2_b lat1 lat2 vdd vdpg#branch vdrx#branch vdsr#branch
 set minstep = 0
-set passed = none
-foreach sw 6u 3u 1.5u 0.75u
+foreach sw 6u 1.5u 0.5u 0.2u
   alterparam iswing = $sw
   reset
-  tran 5p 138n
+  tran 5p 141n
 
   * timing and power, counted window only
   if $sw eq 6u
@@ -132,7 +126,6 @@ foreach sw 6u 3u 1.5u 0.75u
   end
   if errors = 0
     set minstep = "$&step_mv"
-    set passed = $sw
   end
   destroy all
 end

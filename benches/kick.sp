@@ -1,19 +1,15 @@
-* kick.sp: held step and threshold against level and lat timing
+Haadex kick: held step and comparator threshold against level and lat timing
 * ------------------------------------------------------------------
 * kick.sp: sampler kickback and hold-step bench
 * ------------------------------------------------------------------
 * The photodiode integrates a current that starts at 7 ns, so vin ramps at
 * the eight-bit-run slope across the v2 hold at 8 ns and the v1 hold at
-* 10 ns. The step held for sense amplifier 1 is read at 0.72 and 0.98 V. The threshold is then bisected on the
-* current with lat from phase_gen and with bench lat sources that repeat
-* its edges, once on time and once 200 ps late.
+* 10 ns. The step held for sense amplifier 1 is read at 0.72 and 0.98 V.
+* The threshold is then bisected on the current with lat from phase_gen,
+* and with bench lat sources that repeat its edges on time and 200 ps late.
 
-.include circuit/trim_bank.sp
-.include circuit/sense_amp.sp
-.include circuit/sampler.sp
-.include circuit/sr_latch.sp
-.include circuit/phase_gen.sp
 .include circuit/rx_core.sp
+.include benches/parts/photodiode.sp
 
 .param inet=8u level=0.72 start=0.63 bench_lat=0 tl1=0.2n tl2=0.25n
 .option method=gear reltol=1e-4
@@ -33,10 +29,12 @@ ibs  vdd  bias 10u
 xmbs bias bias 0 0 sg13_lv_nmos w=2u l=0.5u
 vhi  hi 0 {vdd}
 
-* photodiode with a constant net current
-ipd  vpd  vin pwl(0 0 7n 0 7.1n {inet})
-cpd  vin  vpd 420f
-xpd  vin  vpd dantenna l=1u w=1u
+* photodiode with a net current from 7 ns on
+* The hold nodes pump charge into vin, so a 1 kohm bench clamp holds vin
+* at the start level until the ramp begins.
+vpat pat  0 pwl(0 0 7n 0 7.1n 1)
+xpd  vpd  vin pat photodiode imean=0 iswing={inet}
+bclp vin  0 i = time < 6.9n ? 1m*(v(vin) - {start}) : 0
 
 * lat from phase_gen, or from bench sources with 40 ps edges
 * tl1 and tl2 are the lat1 rising and lat2 falling edges after clk_p falls.
@@ -57,11 +55,12 @@ xl2 o2p o2n d2 d2b vdd 0 sr_latch
 .ic v(vin)={start} v(xc.v1)={start} v(xc.v2)={start} v(d1)=0 v(d1b)={vdd} v(d2)=0 v(d2b)={vdd} v(lat1)=0 v(lat2)={vdd}
 
 .control
-save vin clk_p la1 la2 o1p o1n xc.v1 xc.v2 vdd
+save vin clk_p phi1_b phi2_b la1 la2 o1p o1n xc.v1 xc.v2 vdd
 
 * held step at the v1 hold near 10 ns, ramp centred on each level
 let slope = 8u/490f
 foreach lv 0.72 0.98
+
   let st = $lv - slope*2.03n
   alterparam start = $&st
   alterparam inet = 8u
@@ -71,8 +70,15 @@ foreach lv 0.72 0.98
   meas tran tl when v(la1)=$&half rise=1 td=9.5n
   meas tran v1 find v(xc.v1) at=$&tl
   meas tran v2 find v(xc.v2) at=$&tl
+  let vhold = 1.01 - 0.47
+  meas tran th1 when v(phi1_b)=$&vhold rise=1 td=9.5n
+  meas tran th2 when v(phi2_b)=$&vhold rise=1 td=7.5n
+  meas tran vin1 find v(vin) at=$&th1
+  meas tran vin2 find v(vin) at=$&th2
+  let ramp = (vin1 - vin2)*1000
   let held = (v1 - v2)*1000
-  echo "held step at $lv: $&held mV"
+  let level = (v1 + v2)/2
+  echo "held step at $lv: $&held mV, vin step $&ramp mV, hold nodes at $&level V"
   if $lv = 0.72
     set step_lo = "$&held"
   else

@@ -70,7 +70,6 @@ let period   = 4n
 let dt       = time[1] - time[0]
 let per      = floor(period/dt + 0.5)
 let charge   = integ(i(vsnk))
-let volts    = integ(v(vin) - v(vset))
 let last     = length(time) - 1
 let first    = floor(event/dt + 0.5)
 let count    = floor((last - first)/per)

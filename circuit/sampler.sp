@@ -5,7 +5,7 @@
 * PMOS samples alone and the hold edge is phi_b rising.
 * PMOS 4u/0.13u: 4.1 kohm at ss, 1.08 V, -40 C and vin 0.69 V.
 * NMOS 4u/0.13u: its overlap on phi falling balances the PMOS feedthrough,
-* so the pedestal runs from -3 mV at 0.72 V to +3 mV at 0.98 V at typ.
+* so the pedestal runs from -7 mV at 0.72 V to -2 mV at 0.98 V at typ.
 * Hold MIM 10 fF: with the TG drains and both sense-amplifier gates (one in
 * reset, one evaluated) the node is 44 fF at the hold edge (kT/C 0.31 mV).
 

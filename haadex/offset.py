@@ -1,13 +1,7 @@
 # ----------------------------------------------------------------------------
 # offset.py: sense-amplifier offset, trim search and held-code residue
 # ----------------------------------------------------------------------------
-"""Offset bench of one sense amplifier loaded by its SR latch.
-
-One ngspice run per corner and mismatch sample. The untrimmed offset and the
-trim code are found at 1.2 V and 27 C, at the corner's process. The code is
-then held and the residue is bisected at the corner's supply and temperature
-for input common levels of 0.72, 0.85 and 0.98 V.
-"""
+"""Offset command bench: one sense amplifier with its SR latch, one ngspice run a sample."""
 
 import os
 import sys

@@ -16,7 +16,7 @@ T_BIT        = 2e-9
 CLOCK_PERIOD = 4e-9
 EDGE         = 100e-12      # photocurrent edge, centred on the bit boundary
 CLOCK_EDGE   = 1e-9         # first falling edge of clk_n
-HOLD_DELAY   = 0.10e-9      # clock edge to the PMOS cut-off in the sampler
+HOLD_DELAY   = 0.05e-9      # clock edge to the PMOS cut-off in the sampler
 T0           = CLOCK_EDGE + HOLD_DELAY
 
 RUN          = 8

@@ -15,7 +15,7 @@ START, STOP = common_level.counted_window()
 
 
 def level_record(vin_of_time, time=None):
-    time = np.arange(0.0, 520e-9, 0.1e-9) if time is None else time
+    time = np.arange(0.0, 520e-9, 0.05e-9) if time is None else time
     return Waveform(time, {"vin": vin_of_time(time), "vset": np.full_like(time, VSET)})
 
 
@@ -30,8 +30,8 @@ def triangle(time):
 # ----------------------------------------------------------------------------
 
 def test_counted_window():
-    assert START == pytest.approx(109.1e-9)
-    assert STOP == pytest.approx(511.1e-9)
+    assert START == pytest.approx(109.05e-9)
+    assert STOP == pytest.approx(511.05e-9)
 
 
 @pytest.mark.parametrize("offset", [0.020, -0.020, 0.040])

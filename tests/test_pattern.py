@@ -42,12 +42,12 @@ def test_runs_move_to_the_other_amplifier_after_the_inserted_bit():
 
 
 def test_bit_timing():
-    assert pat.T0 == pytest.approx(1.1e-9)
-    assert pat.end_time(0) == pytest.approx(3.1e-9)
+    assert pat.T0 == pytest.approx(1.05e-9)
+    assert pat.end_time(0) == pytest.approx(3.05e-9)
     assert pat.output(0) == "d1"
     assert pat.output(1) == "d2"
-    assert pat.end_time(pat.ERRORS.last_counted) == pytest.approx(511.1e-9)
-    assert pat.ERRORS.stop_time == pytest.approx(515.1e-9)
+    assert pat.end_time(pat.ERRORS.last_counted) == pytest.approx(511.05e-9)
+    assert pat.ERRORS.stop_time == pytest.approx(515.05e-9)
 
 
 def test_latency_sequence():
@@ -74,8 +74,8 @@ def test_pwl_points_follow_the_boundaries():
     times = [time for time, _ in points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert {level for _, level in points} == {-1, 0, 1}
-    assert points[1] == (pytest.approx(5.05e-9), 0)
-    assert points[2] == (pytest.approx(5.15e-9), 1)
+    assert points[1] == (pytest.approx(5.0e-9), 0)
+    assert points[2] == (pytest.approx(5.1e-9), 1)
 
 
 @pytest.mark.parametrize("pattern, name", [(pat.ERRORS, "pattern.inc"), (pat.LATENCY, "pattern_latency.inc")])
@@ -91,13 +91,13 @@ def test_check_finds_a_stale_include(tmp_path):
     assert pat.stale(tmp_path) == []
     assert pat.main(["--check", str(tmp_path)]) == 0
     path = tmp_path / "pattern.inc"
-    path.write_text(path.read_text().replace("515.1n", "515.2n"))
+    path.write_text(path.read_text().replace("515.05n", "515.2n"))
     assert pat.stale(tmp_path) == ["pattern.inc"]
     assert pat.main(["--check", str(tmp_path)]) == 1
 
 
 def test_include_gives_the_control_section_its_times():
     text = pat.include_text(pat.ERRORS)
-    assert ".csparam pattern_stop=515.1n" in text
-    assert ".csparam counted_start=109.1n" in text
-    assert ".csparam counted_stop=511.1n" in text
+    assert ".csparam pattern_stop=515.05n" in text
+    assert ".csparam counted_start=109.05n" in text
+    assert ".csparam counted_stop=511.05n" in text

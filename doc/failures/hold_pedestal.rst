@@ -16,8 +16,9 @@ a 1.2u NMOS on phi falling.
 3 Fix
 -----
 
-The NMOS was widened to 4u. The pedestal is now -3 mV at 0.72 V and +3 mV
-at 0.98 V.
+The NMOS was widened to 4u. The pedestal was then -3 mV at 0.72 V and
++3 mV at 0.98 V with a 16 fF hold MIM, and is -7 mV and -2 mV with the
+10 fF MIM that keeps the hold node within 45 fF.
 
 4 Run
 -----

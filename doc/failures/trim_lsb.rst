@@ -20,8 +20,8 @@ The pair was reshaped to 10u/0.15u at the same 1.5 um2, which puts it in
 moderate inversion and adds drain capacitance to the internal nodes. The
 LSB fell to 0.24 mV. After the tail current was raised and the tail was
 precharged (see tail_creep), the LSB rose again to 0.8 mV, and the unit was
-cut to 0.154 fF by a larger divider. The offset bench now reads 0.24 to
-0.38 mV at typ.
+cut to 0.154 fF by a larger divider. With the final 5u/0.3u pair the
+offset bench reads 0.44 to 0.63 mV over 30 samples at typ.
 
 4 Run
 -----

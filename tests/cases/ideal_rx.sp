@@ -17,12 +17,12 @@ isink  vin 0 {imean}
 cvin   vin 0 {cpd + cin}
 rdc    vin vset 1g
 
-* hold edges at T0 + 2k ns (T0 = 1.1 ns, v2 first), latched 0.1 ns later
+* hold edges at T0 + 2k ns (T0 = 1.05 ns, v2 first), latched 0.1 ns later
 * These times must follow HOLD_DELAY in haadex/pattern.py.
-vtrack1 track1 0 pulse(1 0 3.1n 1p 1p 2.5n 4n)
-vtrack2 track2 0 pulse(1 0 1.1n 1p 1p 2.5n 4n)
-vlatch1 latch1 0 pulse(0 1 3.2n 1p 1p 0.1n 4n)
-vlatch2 latch2 0 pulse(0 1 1.2n 1p 1p 0.1n 4n)
+vtrack1 track1 0 pulse(1 0 3.05n 1p 1p 2.5n 4n)
+vtrack2 track2 0 pulse(1 0 1.05n 1p 1p 2.5n 4n)
+vlatch1 latch1 0 pulse(0 1 3.15n 1p 1p 0.1n 4n)
+vlatch2 latch2 0 pulse(0 1 1.15n 1p 1p 0.1n 4n)
 
 .model switch sw(vt=0.5 ron=100 roff=1e12)
 
