@@ -122,29 +122,45 @@ foreach mode 0 1 2
     meas tran v2 find v(xc.v2) at=$&tl
     meas tran op find v(o1p) at=11.55n
     meas tran on find v(o1n) at=11.55n
+    meas tran tc1 when v(phi1_b)=0.54 rise=1 td=9.5n
+    meas tran tc2 when v(phi2_b)=0.54 rise=1 td=7.5n
+    meas tran vc1 find v(vin) at=$&tc1
+    meas tran vc2 find v(vin) at=$&tc2
     let held = (v1 - v2)*1000
+    let input = (vc1 - vc2)*1000
     set heldv = "$&held"
+    set inputv = "$&input"
     if op lt on
       set hi = "$midv"
     else
       set lo = "$midv"
     end
   end
-  echo "threshold mode $mode: $heldv mV"
+  echo "threshold mode $mode: $heldv mV held, $inputv mV on vin"
   if $mode = 0
     set th0 = "$heldv"
+    set in0 = "$inputv"
   end
   if $mode = 1
     set th1 = "$heldv"
+    set in1 = "$inputv"
   end
   if $mode = 2
     set th2 = "$heldv"
+    set in2 = "$inputv"
   end
 end
 let shift = abs($th2 - $th1)
 let own = abs($th1 - $th0)
+let input_shift = abs($in2 - $in1)
 echo "threshold_mv = $th0"
 echo "bench_lat_error_mv = $&own"
 echo "threshold_shift_mv = $&shift"
+
+* The same thresholds as vin steps between the two PMOS cut-offs. v1 is
+* still settling from its hold edge when lat1 rises, so the held reading
+* above moves with the lat delay even where the decision does not.
+echo "threshold_input_mv = $in0"
+echo "threshold_input_shift_mv = $&input_shift"
 .endc
 .end

@@ -5,9 +5,8 @@ scres: effective value of the loop's SC resistor
 
 .include benches/parts/controls.sp
 
-* Newton needs a 1 Tohm shunt on every node to find the operating point
-* of the loop together with the comparators. Without it ngspice falls back
-* to a transient operating point that leaves vin up to 0.25 V off vset.
+* A 1 Tohm shunt on every node, as in the loop benches, helps Newton find
+* the operating point.
 .option rshunt=1e12
 
 * ==================================================================
