@@ -10,6 +10,8 @@ Haadex errors: 200 bits of alternating eight-bit runs from the operating point
 .include benches/parts/pattern.inc
 
 .param imean=80u iswing=8u
+.param ctrl_init=0.4 zero_init=0.26 hold_init=0.85
+.csparam swing={iswing}
 .param code1a=32 code1b=32 code2a=32 code2b=32 duty=1
 .csparam supply={vdd}
 
@@ -34,11 +36,35 @@ xrx  vin vset ibias clk_p clk_n duty0 duty1
 + t2a0 t2a1 t2a2 t2a3 t2a4 t2a5 t2b0 t2b1 t2b2 t2b3 t2b4 t2b5
 + d1 d2 vdd 0 rx
 
+* settled operating point
+* The DC operating point knows neither the charge that the SC resistor's
+* switches pump into the loop filter nor the idle hold node. The run
+* therefore starts from a loop filter and hold node taken from a short
+* clocked run at the mean light, with the op's control voltage kept.
+.ic v(xrx.xcore.v1)={hold_init} v(xrx.xloop.ctrl)={ctrl_init} v(xrx.xloop.zero)={zero_init}
+
 * next stage
 cload1 d1 0 5f
 cload2 d2 0 5f
 
 .control
+set swing_run = "$&swing"
+op
+let ctrl_op = v(xrx.xloop.ctrl)
+let zero_op = v(xrx.xloop.zero)
+let vin_op  = v(vin)
+alterparam ctrl_init = $&ctrl_op
+alterparam zero_init = $&zero_op
+alterparam hold_init = $&vin_op
+alterparam iswing = 0
+reset
+save v(xrx.xloop.zero)
+tran 10p 48n
+meas tran zero_clocked avg v(xrx.xloop.zero) from=32n to=48n
+alterparam zero_init = $&zero_clocked
+alterparam iswing = $swing_run
+reset
+
 save v(vin) v(vset) v(d1) v(d2) v(xrx.xcore.v1) v(xrx.xcore.v2) i(vdd)
 tran 10p $&pattern_stop
 meas tran supply_current avg i(vdd) from=$&counted_start to=$&counted_stop

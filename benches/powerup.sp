@@ -69,36 +69,6 @@ set wr_singlescale
 save v(vin) v(vset) i(vsnk)
 tran 0.25n 3.03u
 wrdata loop.txt v(vin) v(vset) i(vsnk)
-
-* period averages on a uniform grid
-linearize v(vin) v(vset) i(vsnk)
-let event    = 0
-let period   = 4n
-let dt       = time[1] - time[0]
-let per      = floor(period/dt + 0.5)
-let charge   = integ(i(vsnk))
-let volts    = integ(v(vin) - v(vset))
-let last     = length(time) - 1
-let first    = floor(event/dt + 0.5)
-let count    = floor((last - first)/per)
-let averages = vector(count)
-let k = 0
-while k < count
-  let averages[k] = (charge[first + per*k + per] - charge[first + per*k])/period
-  let k = k + 1
-end
-
-* levels and overshoot
-let initial   = 0
-let final     = (charge[last] - charge[last - 7*per])/(7*period)
-let overshoot = 100*(vecmax(averages) - final)/(final - initial)
-let overshoot = overshoot*(overshoot gt 0)
-echo "overshoot_pct = $&overshoot"
-
-* vin mean 3 us after the event
-let start  = first + floor(3u/dt + 0.5)
-let settle = 1000*abs(volts[start + 7*per] - volts[start])/(7*period)
-echo "settle_mv = $&settle"
 .endc
 
 .end

@@ -62,60 +62,6 @@ set wr_singlescale
 save v(vin) v(vset) i(vsnk)
 tran 0.25n 0.65u
 wrdata loop.txt v(vin) v(vset) i(vsnk)
-
-* period averages on a uniform grid
-linearize v(vin) v(vset) i(vsnk)
-let event    = 50n
-let period   = 4n
-let dt       = time[1] - time[0]
-let per      = floor(period/dt + 0.5)
-let charge   = integ(i(vsnk))
-let last     = length(time) - 1
-let first    = floor(event/dt + 0.5)
-let count    = floor((last - first)/per)
-let averages = vector(count)
-let k = 0
-while k < count
-  let averages[k] = (charge[first + per*k + per] - charge[first + per*k])/period
-  let k = k + 1
-end
-
-* levels and overshoot
-let before    = floor(first/per)
-let before    = before - (before - 7)*(before gt 7)
-let initial   = (charge[first] - charge[first - before*per])/(before*period)
-let final     = (charge[last] - charge[last - 7*per])/(7*period)
-let overshoot = 100*(vecmax(averages) - final)/(final - initial)
-let overshoot = overshoot*(overshoot gt 0)
-echo "overshoot_pct = $&overshoot"
-
-* 10 to 90 % rise of the period averages
-let low    = initial + 0.1*(final - initial)
-let high   = initial + 0.9*(final - initial)
-let t_low  = -1
-let t_high = -1
-if averages[0] >= low
-  let t_low = 0.5*period
-end
-if averages[0] >= high
-  let t_high = 0.5*period
-end
-let k = 1
-while k < count
-  if t_low < 0
-    if averages[k] >= low
-      let t_low = (k - 0.5 + (low - averages[k-1])/(averages[k] - averages[k-1]))*period
-    end
-  end
-  if t_high < 0
-    if averages[k] >= high
-      let t_high = (k - 0.5 + (high - averages[k-1])/(averages[k] - averages[k-1]))*period
-    end
-  end
-  let k = k + 1
-end
-let rise = (t_high - t_low)*1e9
-echo "rise_ns = $&rise"
 .endc
 
 .end

@@ -15,10 +15,13 @@ xm2  xn  inn  tail vss sg13_lv_nmos w=5u l=0.3u
 
 * tail: clock switch over the bias device
 * The bias device sets the current, so the pair's I_D/g_m follows current
-* density and not the input level. 24 units of the 2u/0.5u bias unit give
-* 240 uA at 10 uA a unit, which discharges the internal nodes in 0.33 ns.
+* density and not the input level. 48 units of the 2u/0.5u bias unit give
+* 480 uA at 10 uA a unit, which discharges the internal nodes in about
+* 0.17 ns. With 24 units a decision on lat delayed by 200 ps was still
+* integrating when phi2_b began to fall and kick v2, and the threshold
+* moved by 5 mV.
 xm0  tail lat  foot vss sg13_lv_nmos w=8u l=0.13u
-xmb  foot bias vss  vss sg13_lv_nmos w=2u l=0.5u m=24
+xmb  foot bias vss  vss sg13_lv_nmos w=2u l=0.5u m=48
 
 * latch pairs, 0.63 um2 NMOS and 0.4 um2 PMOS
 * Together they add 2.9 mV sigma, so the input pair carries 78 % of the

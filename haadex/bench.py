@@ -5,6 +5,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import biterrors, latency, spice
@@ -12,12 +13,18 @@ from . import pattern as pat
 from .waveform import HaadexError, read
 
 ERRORS_DECK = spice.ROOT / "benches" / "errors.sp"
-TITLE       = "Haadex receiver on the error pattern"
+TITLE       = "Haadex receiver on the bit pattern"
 
 SENS_MEAN      = "80u"
 SENS_SWING_UA  = 6.0
-SENS_STEPS     = 4          # bisection runs after the first, 0.375 uA resolution
-SENS_CEILING   = 12.0       # uA tried when 6 uA fails
+SENS_ROUNDS    = 2          # rounds of three parallel runs, 0.375 uA resolution
+SENS_CEILING   = 12.0       # uA searched up to when 6 uA fails
+PARALLEL_RUNS  = 3
+
+# Trim codes moved from balance by 10 mV of input offset: 4 mV of trimmed
+# offset and 6 mV for noise, at the typical LSB of about 0.53 mV. The noise
+# share is the plan's error-budget figure, not yet a .noise estimate.
+OFFSET_CODES   = 19
 LATENCY_SWING  = "8u"
 LATENCY_MEANS  = ("10u", "150u")
 
@@ -39,31 +46,56 @@ def error_run(folder, swing_ua, mean=SENS_MEAN, extra=None):
     return biterrors.count(record, corner_vdd()).count, figures
 
 
+def parallel(jobs):
+    """Run (folder, swing, extra) jobs side by side, one ngspice thread each."""
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = [pool.submit(error_run, folder, swing, extra=extra) for folder, swing, extra in jobs]
+        return [future.result() for future in futures]
+
+
+def trim_codes(shift):
+    """Signed trim shift k as the a and b codes about mid-scale."""
+    half = shift // 2
+    return 32 - half, 32 + shift - half
+
+
+def offset_params(shift):
+    code1a, code1b = trim_codes(shift)
+    code2a, code2b = trim_codes(-shift)
+    return {"code1a": code1a, "code1b": code1b, "code2a": code2a, "code2b": code2b}
+
+
 # ----------------------------------------------------------------------------
 # Sensitivity
 # ----------------------------------------------------------------------------
 
 def sensitivity():
     folder = run_folder()
-    errors, figures = error_run(folder / "swing_6u", SENS_SWING_UA)
+    (errors, figures), (shifted, _) = parallel([
+        (folder / "swing_6u", SENS_SWING_UA, None),
+        (folder / "swing_6u_offset", SENS_SWING_UA, offset_params(OFFSET_CODES)),
+    ])
     print(f"errors_6u = {errors}")
+    print(f"errors_6u_offset = {shifted}")
     print(f"power_uw = {figures['power_uw']:.6g}")
 
-    # smallest error-free swing, by bisection
+    # smallest error-free swing, three trial swings a round
     if errors == 0:
         passing, failing = SENS_SWING_UA, 0.0
     else:
-        ceiling, _ = error_run(folder / "swing_ceiling", SENS_CEILING)
-        if ceiling:
-            raise HaadexError(f"errors at {SENS_CEILING} uA as well: no sensitivity found")
         passing, failing = SENS_CEILING, SENS_SWING_UA
-    for step in range(SENS_STEPS):
-        trial = (passing + failing) / 2
-        errors, _ = error_run(folder / f"swing_step{step}", trial)
-        if errors == 0:
-            passing = trial
-        else:
-            failing = trial
+    for round_number in range(SENS_ROUNDS):
+        width = (passing - failing) / (PARALLEL_RUNS + 1)
+        swings = [failing + width * (k + 1) for k in range(PARALLEL_RUNS)]
+        results = parallel([(folder / f"round{round_number}_{k}", swing, None)
+                            for k, swing in enumerate(swings)])
+        for swing, (count, _) in zip(swings, results):
+            if count == 0:
+                passing = min(passing, swing)
+        failing = max([failing] + [swing for swing, (count, _) in zip(swings, results)
+                                   if count and swing < passing])
+    if errors and passing == SENS_CEILING:
+        raise HaadexError(f"no error-free swing found up to {SENS_CEILING} uA")
     print(f"sensitivity_ua = {passing:.4g}")
 
 

@@ -14,7 +14,7 @@ DRIFT_LIMIT = 10e-3
 VIN_LOW     = 0.69
 VIN_HIGH    = 1.01
 
-STEP_DELAY  = 0.3e-9        # after the hold edge, inside the non-overlap
+STEP_DELAY  = 0.1e-9        # after the PMOS cut-off, before lat rises and kicks
 PHOTODIODE  = 420e-15
 HOLD_NODES  = ("xrx.xcore.v1", "xrx.xcore.v2")
 

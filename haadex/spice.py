@@ -13,8 +13,8 @@ OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # Failures ngspice reports without a non-zero exit status
-FATAL = ("error", "timestep too small", "transient op finished",
-         "could not find a valid modelname", "singular matrix")
+FATAL = re.compile(r"^\s*error\b|\berror:|timestep too small|transient op finished|"
+                   r"could not find a valid modelname|singular matrix")
 
 
 class SpiceError(RuntimeError):
@@ -62,9 +62,9 @@ def run(folder, title, body, params=None, minutes=30):
     if result.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exit status {result.returncode}")
     for line in log.lower().splitlines():
-        if FIGURE.match(line) or "warning" in line:
+        if FIGURE.match(line) or "warning" in line or line.startswith("circuit:"):
             continue
-        if any(word in line for word in FATAL):
+        if FATAL.search(line):
             raise SpiceError(f"{folder}: {line.strip()}")
     return figures(log)
 
