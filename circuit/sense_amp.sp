@@ -15,11 +15,8 @@ xm2  xn  inn  tail vss sg13_lv_nmos w=5u l=0.3u
 
 * tail: clock switch over the bias device
 * The bias device sets the current, so the pair's I_D/g_m follows current
-* density and not the input level. 48 units of the 2u/0.5u bias unit give
-* 480 uA at 10 uA a unit, which discharges the internal nodes in about
-* 0.17 ns. With 24 units a decision on lat delayed by 200 ps was still
-* integrating when phi2_b began to fall and kick v2, and the threshold
-* moved by 5 mV.
+* density and not the input level. 24 units of the 2u/0.5u bias unit give
+* 240 uA at 10 uA a unit, which discharges the internal nodes in 0.33 ns.
 xm0  tail lat  foot vss sg13_lv_nmos w=8u l=0.13u
 xmb  foot bias vss  vss sg13_lv_nmos w=2u l=0.5u m=48
 

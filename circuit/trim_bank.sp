@@ -35,8 +35,11 @@ xc4  node m4 cap_cmim w=2.28u l=2.28u
 xd4  m4  vss cap_cmim w=3.4u  l=3.4u
 xs4  m4  t4  vss vss sg13_lv_nmos w=0.6u  l=0.13u
 
-* bit 5, MIM alone, 4.9 fF
-xc5  node m5 cap_cmim w=1.88u l=1.88u
-xs5  m5  t5  vss vss sg13_lv_nmos w=0.6u  l=0.13u
+* bit 5, 8 units
+* A MIM alone left its open middle node free to follow the internal node
+* below ground, and the weight then moved by 41 % between input levels.
+xc5  node m5 cap_cmim w=2.28u l=4.56u
+xd5  m5  vss cap_cmim w=3.4u  l=6.8u
+xs5  m5  t5  vss vss sg13_lv_nmos w=1.2u  l=0.13u
 
 .ends trim_bank

@@ -52,10 +52,15 @@ step_hi_mv                   30.80   31.41
 step_spread_mv               2.91    1.48
 threshold_mv                 -0.71   0.19
 threshold_shift_mv           2.18    3.92
-threshold_input_shift_mv     (none)  5.13
+threshold_input_mv           0.46    1.48
+threshold_input_shift_mv     3.34    5.13
 ===========================  ======  ========
 
-The core bench still made no decision errors at typ.
+The core bench still made no decision errors at typ. The threshold shift
+grew because the threshold with lat on time moved by 1.6 mV, while the
+threshold with lat 200 ps late stayed at -3.6 to -3.8 mV on vin. That
+late threshold is set by the decision speed (attempt 5), not by the
+sampler.
 
 4 Result
 --------

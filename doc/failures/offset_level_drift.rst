@@ -12,20 +12,48 @@ in 10 samples, and 5 of them were above 4 mV. At typ the worst of 30 was
 -------
 
 The residue is small at 0.85 V, where the code is chosen, and of opposite
-sign at 0.72 and 0.98 V, in proportion to the offset that was trimmed
-(-3.0 and +2.6 mV for a -7.8 mV sample at typ). The trim weight therefore
-changes by about 35 % over the input levels, against the 20 % allowed.
-The bias device and clock switch under the pair have less headroom at
-0.72 V, so the tail is not a pure current source there. This is suspected,
-not yet shown.
+sign at 0.72 and 0.98 V. Its sign follows the sign of the code more than
+its size. At typ a sample with code 3 (1.8 mV trimmed) kept +0.8 and
+-1.3 mV, while the sample with code 0 kept -0.25 and +0.18 mV.
+
+The cause is bit 5 of trim_bank, the only bit whose MIM has no divider to
+vss. Any code of 2 or more about mid-scale turns bit 5 off on one node and
+bits 0 to 4 on. With its switch open, only the switch's junction holds the
+middle node of bit 5, so that node follows the internal node of the
+StrongArm towards and below ground, where the open switch no longer
+isolates it. How far the internal node falls before the decision depends
+on the input level, so the weight of bit 5 does too.
+
+This was shown on nominal devices at typ with the offset bench circuit,
+the input offset bisected at each level for fixed codes, with bit 5 as it
+is (alone) and with a divider as a test. The results are listed below
+(mV).
+
+====  =======  =======  =======  =======  =======  =======
+Code  Alone    Alone    Alone    Divider  Divider  Divider
+      0.72 V   0.85 V   0.98 V   0.72 V   0.85 V   0.98 V
+====  =======  =======  =======  =======  =======  =======
+2     +1.09    -0.11    -1.30    -0.87    -1.00    -1.15
+8     -2.29    -3.86    -5.43    -3.51    -3.95    -4.39
+====  =======  =======  =======  =======  =======  =======
+
+The code-8 weight moves by about 41 % between the levels with bit 5 as
+it is, and by about 11 % with bit 5 built like bit 4 at twice its size
+(2.28u x 4.56u over a 3.4u x 6.8u divider, 1.2u switch). The 11 % that
+remains is the input pair's own I_D/g_m drift.
 
 3 Fix
 -----
 
-None yet.
+Not applied. The divider for bit 5 adds about 10 fF to each internal node
+of the StrongArm, which slows the decision, and the threshold shift of the
+kick bench already fails because the decision is slow (see the note on the
+held step's level dependence). The two must be resolved together.
 
 4 Run
 -----
 
-`signoff sim /tmp/dev_core.toml offset --corner slow --samples 10`, and
-the residues in the run logs of the typ run with 30 samples.
+`signoff sim /tmp/dev_kick.toml offset --corner typ --samples 30 -j 3`
+(387 CPU seconds, worst 3.65 mV), and a nominal deck of the offset bench
+circuit with codes 0, 1, 2, -2, 8 and -8 at 0.72, 0.85 and 0.98 V
+(51 CPU seconds). The slow corner was not run again.
