@@ -38,10 +38,12 @@ xrx  vin vset ibias clk_p clk_n duty0 duty1
 
 * settled operating point
 * The DC operating point knows neither the charge that the SC resistor's
-* switches pump into the loop filter nor the idle hold node. The run
-* therefore starts from a loop filter and hold node taken from a short
-* clocked run at the mean light, with the op's control voltage kept.
-.ic v(xrx.xcore.v1)={hold_init} v(xrx.xloop.ctrl)={ctrl_init} v(xrx.xloop.zero)={zero_init}
+* switches pump into the loop filter nor the idle hold node, and the loop
+* would take microseconds to find its clocked state. Two clocked runs at the
+* mean light therefore set the initial state: the filter's bottom plate is
+* taken at its clocked mean, and the control voltage is moved by a secant
+* step until vin no longer drifts.
+.ic v(vin)={hold_init} v(xrx.xcore.v1)={hold_init} v(xrx.xloop.ctrl)={ctrl_init} v(xrx.xloop.zero)={zero_init}
 
 * next stage
 cload1 d1 0 5f
@@ -49,19 +51,49 @@ cload2 d2 0 5f
 
 .control
 set swing_run = "$&swing"
+
+* operating point
 op
 let ctrl_op = v(xrx.xloop.ctrl)
 let zero_op = v(xrx.xloop.zero)
 let vin_op  = v(vin)
-alterparam ctrl_init = $&ctrl_op
-alterparam zero_init = $&zero_op
+let ctrl_try = ctrl_op + 2m
+set ctrl_op = "$&ctrl_op"
+set zero_op = "$&zero_op"
+set ctrl_try = "$&ctrl_try"
+alterparam ctrl_init = $ctrl_op
+alterparam zero_init = $zero_op
 alterparam hold_init = $&vin_op
 alterparam iswing = 0
+
+* clocked run at the op's control voltage
 reset
-save v(xrx.xloop.zero)
-tran 10p 48n
-meas tran zero_clocked avg v(xrx.xloop.zero) from=32n to=48n
-alterparam zero_init = $&zero_clocked
+save v(vin) v(xrx.xloop.zero)
+tran 10p 40n
+meas tran zero_clocked avg v(xrx.xloop.zero) from=24n to=40n
+meas tran vin_early avg v(vin) from=16n to=24n
+meas tran vin_late avg v(vin) from=32n to=40n
+let drift_op = vin_late - vin_early
+set zero_clocked = "$&zero_clocked"
+set drift_op = "$&drift_op"
+
+* clocked run 2 mV higher
+alterparam ctrl_init = $ctrl_try
+reset
+save v(vin)
+tran 10p 40n
+meas tran vin_early_try avg v(vin) from=16n to=24n
+meas tran vin_late_try avg v(vin) from=32n to=40n
+let drift_try = vin_late_try - vin_early_try
+
+* secant step, at most 10 mV
+let move = 2m*$drift_op/($drift_op - drift_try)
+let move = move*(abs(move) le 10m) + 10m*(move gt 10m) - 10m*(move lt -10m)
+echo "control start moved $&move V"
+let shift = $zero_clocked - $zero_op
+let ctrl_start = $ctrl_op + shift + move
+alterparam ctrl_init = $&ctrl_start
+alterparam zero_init = $zero_clocked
 alterparam iswing = $swing_run
 reset
 

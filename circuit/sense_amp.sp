@@ -15,10 +15,11 @@ xm2  xn  inn  tail vss sg13_lv_nmos w=5u l=0.3u
 
 * tail: clock switch over the bias device
 * The bias device sets the current, so the pair's I_D/g_m follows current
-* density and not the input level. 24 units of the 2u/0.5u bias unit give
-* 240 uA at 10 uA a unit, which discharges the internal nodes in 0.33 ns.
-xm0  tail lat  foot vss sg13_lv_nmos w=8u l=0.13u
-xmb  foot bias vss  vss sg13_lv_nmos w=2u l=0.5u m=48
+* density and not the input level. 48 units of the 2u/0.5u bias unit give
+* 480 uA at 10 uA a unit. With 24 units a decision on a late lat was still
+* integrating when phi2_b began to fall and kick the old sample.
+xm0  tail lat  foot vss sg13_lv_nmos w=8u l=0.13u     $ switch, small drop at 480 uA
+xmb  foot bias vss  vss sg13_lv_nmos w=2u l=0.5u m=48 $ 48 bias units, 480 uA
 
 * latch pairs, 0.63 um2 NMOS and 0.4 um2 PMOS
 * Together they add 2.9 mV sigma, so the input pair carries 78 % of the

@@ -115,3 +115,27 @@ README's results table.
      - Timing refers to the PMOS cut-off, and the NMOS is sized to balance
        the PMOS's charge injection.
      - Covered by the ``kick`` bench of DR-1.
+   * - R2-1
+     - Error and sensitivity runs have no offset and no noise, so a budget
+       overspent on kickback or droop still reads zero errors while a real
+       part with 4 mV of trimmed offset and 6 mV of noise fails.
+     - serious
+     - The ``sens`` bench also runs the 6 uA pattern with each sense
+       amplifier's trim code moved 19 LSB (about 10 mV at the typical
+       LSB) from balance, in opposite directions on the two amplifiers.
+       The noise share is the error budget's 6 mV, since the .noise
+       estimate is not built yet.
+     - Row ``errors_6u_offset`` at typ. It fails (signoff/pending): the
+       moved codes give 39 errors, more than 10 mV of offset against a
+       22 mV step can explain, so the in-circuit weight of a large code
+       move is still open.
+   * - R2-2
+     - Runs and the preamble are even, so sense amplifier 2 alone decides
+       the last bit of every run and d1 and d2 carry the same stream.
+     - serious
+     - One uncounted bit at the mean light is sent after the first 100
+       counted bits, so later runs start on the other sense amplifier and
+       the two outputs differ.
+     - The pattern of ``haadex.pattern``, used by the ``errors``,
+       ``sens`` and ``latency`` benches. The pytest case
+       ``test_swapped_phases`` counts errors when d1 and d2 are exchanged.

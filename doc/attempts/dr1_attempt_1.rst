@@ -31,30 +31,30 @@ of the slopes at 0.72 and 0.98 V times the 32 mV step.
 
 The results at typ are listed below.
 
-==========================================  ==========  ==========  ===========
-Sampler                                      Slope 0.72  Slope 0.98  Spread (mV)
-==========================================  ==========  ==========  ===========
-NMOS 4u (before)                             0.103       0.000       3.28
-NMOS 0.15u, no balance (pedestal +61 mV)     0.024       -0.011      1.13
-NMOS 0.3u, MIM 1.2u x 1.2u                   0.031       -0.006      1.16
-NMOS 0.15u, MIM 1.15u x 1.15u (kept)         0.030       -0.008      1.20
-NMOS 4u, hold MIM 96 fF (over budget)        0.024       0.009       0.47
-==========================================  ==========  ==========  ===========
+========================================  ==========  ==========  ===========
+Sampler                                   Slope 0.72  Slope 0.98  Spread (mV)
+========================================  ==========  ==========  ===========
+NMOS 4u (before)                          0.103       0.000       3.28
+NMOS 0.15u, no balance (pedestal +61 mV)  0.024       -0.011      1.13
+NMOS 0.3u, MIM 1.2u x 1.2u                0.031       -0.006      1.16
+NMOS 0.15u, MIM 1.15u x 1.15u (kept)      0.030       -0.008      1.20
+NMOS 4u, hold MIM 96 fF (over budget)     0.024       0.009       0.47
+========================================  ==========  ==========  ===========
 
 `signoff sim /tmp/dev_kick.toml kick --corner typ` then gave the figures
 below (CPU time about 330 s a run).
 
-===========================  ======  ========
-Figure                       Before  Attempt 1
-===========================  ======  ========
-step_lo_mv                   33.71   32.88
-step_hi_mv                   30.80   31.41
-step_spread_mv               2.91    1.48
-threshold_mv                 -0.71   0.19
-threshold_shift_mv           2.18    3.92
-threshold_input_mv           0.46    1.48
-threshold_input_shift_mv     3.34    5.13
-===========================  ======  ========
+========================  ======  =========
+Figure                    Before  Attempt 1
+========================  ======  =========
+step_lo_mv                33.71   32.88
+step_hi_mv                30.80   31.41
+step_spread_mv            2.91    1.48
+threshold_mv              -0.71   0.19
+threshold_shift_mv        2.18    3.92
+threshold_input_mv        0.46    1.48
+threshold_input_shift_mv  3.34    5.13
+========================  ======  =========
 
 The core bench still made no decision errors at typ. The threshold shift
 grew because the threshold with lat on time moved by 1.6 mV, while the

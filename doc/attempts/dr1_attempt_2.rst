@@ -16,13 +16,13 @@ sampling PMOS injects.
 The DC run of attempt 1 (ideal vin source, lat1 low, lat2 high, v1 read
 0.42 ns after its hold edge) at typ gave the results below.
 
-===============  =================  ==========  ==========  ===========
-Dummy width      Pedestal at 0.85 V  Slope 0.72  Slope 0.98  Spread (mV)
-===============  =================  ==========  ==========  ===========
-1.6u             +5.4 mV             0.001       -0.034      1.09
-2.0u             -6.9 mV             -0.005      -0.039      1.08
-2.4u             -18.8 mV            -0.010      -0.043      1.09
-===============  =================  ==========  ==========  ===========
+===========  ==================  ==========  ==========  ===========
+Dummy width  Pedestal at 0.85 V  Slope 0.72  Slope 0.98  Spread (mV)
+===========  ==================  ==========  ==========  ===========
+1.6u         +5.4 mV             0.001       -0.034      1.09
+2.0u         -6.9 mV             -0.005      -0.039      1.08
+2.4u         -18.8 mV            -0.010      -0.043      1.09
+===========  ==================  ==========  ==========  ===========
 
 3 Result
 --------

@@ -16,14 +16,14 @@ in one case.
 
 The DC run of attempt 1 at typ gave the results below.
 
-============================  ==========  ==========  ===========
-Dummy width, balance MIM       Slope 0.72  Slope 0.98  Spread (mV)
-============================  ==========  ==========  ===========
-0.15u, 1.15u x 1.15u           0.027       -0.011      1.22
-0.6u, 1.15u x 1.15u            0.022       -0.019      1.33
-1.2u, 1.15u x 1.15u            0.016       -0.030      1.46
-0.6u, 1.25u x 1.25u            0.023       -0.018      1.32
-============================  ==========  ==========  ===========
+========================  ==========  ==========  ===========
+Dummy width, balance MIM  Slope 0.72  Slope 0.98  Spread (mV)
+========================  ==========  ==========  ===========
+0.15u, 1.15u x 1.15u      0.027       -0.011      1.22
+0.6u, 1.15u x 1.15u       0.022       -0.019      1.33
+1.2u, 1.15u x 1.15u       0.016       -0.030      1.46
+0.6u, 1.25u x 1.25u       0.023       -0.018      1.32
+========================  ==========  ==========  ===========
 
 3 Result
 --------

@@ -22,21 +22,21 @@ attempt 1 (NMOS 0.15u or 0.3u, feedthrough MIM).
 
 The DC run of attempt 1 at typ gave the results below.
 
-===================================  ==========  ==========  ===========
-Gate edge                             Slope 0.72  Slope 0.98  Spread (mV)
-===================================  ==========  ==========  ===========
-series 5 kohm (NMOS 0.3u)             0.024       -0.007      0.99
-series 6 kohm                         0.021       -0.007      0.90
-series 9 kohm                         0.019       0.004       0.48
-series 12 kohm                        0.018       0.020       -0.05
-series 15 kohm (NMOS 0.3u)            0.018       0.035       -0.52
-pull-up 1u                            0.024       -0.027      1.62
-pull-up 0.6u                          0.015       -0.041      1.79
-pull-up 0.4u                          0.006       -0.037      1.36
-MOS gate 0.15u/0.5u both              0.054       0.103       -1.56
-MOS gate 0.15u/0.25u both             0.019       0.115       -3.07
-MOS gate 0.15u/0.5u, PMOS 0.3u        0.055       0.110       -1.75
-===================================  ==========  ==========  ===========
+==============================  ==========  ==========  ===========
+Gate edge                       Slope 0.72  Slope 0.98  Spread (mV)
+==============================  ==========  ==========  ===========
+series 5 kohm (NMOS 0.3u)       0.024       -0.007      0.99
+series 6 kohm                   0.021       -0.007      0.90
+series 9 kohm                   0.019       0.004       0.48
+series 12 kohm                  0.018       0.020       -0.05
+series 15 kohm (NMOS 0.3u)      0.018       0.035       -0.52
+pull-up 1u                      0.024       -0.027      1.62
+pull-up 0.6u                    0.015       -0.041      1.79
+pull-up 0.4u                    0.006       -0.037      1.36
+MOS gate 0.15u/0.5u both        0.054       0.103       -1.56
+MOS gate 0.15u/0.25u both       0.019       0.115       -3.07
+MOS gate 0.15u/0.5u, PMOS 0.3u  0.055       0.110       -1.75
+==============================  ==========  ==========  ===========
 
 3 Result
 --------

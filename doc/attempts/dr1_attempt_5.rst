@@ -24,15 +24,15 @@ and before the PMOS of v2 conducts its overlap pulls v2 down by about
 same deck and cells with the unit count changed; the offset bench with 30
 samples at typ for both. The results are listed below.
 
-===========================  ========  ========  ========
-Figure                        24 units  36 units  48 units
-===========================  ========  ========  ========
-step_spread_mv                1.48      1.51      1.50
-threshold_shift_mv            3.92      0.76      0.23
-threshold_input_shift_mv      5.13      1.89      0.86
-lat_to_d_ps (core bench)      472       (none)    346
-offset_mv, worst of 30        3.65      5.49      4.75
-===========================  ========  ========  ========
+========================  ========  ========  ========
+Figure                    24 units  36 units  48 units
+========================  ========  ========  ========
+step_spread_mv            1.48      1.51      1.50
+threshold_shift_mv        3.92      0.76      0.23
+threshold_input_shift_mv  5.13      1.89      0.86
+lat_to_d_ps (core bench)  472       (none)    346
+offset_mv, worst of 30    3.65      5.49      4.75
+========================  ========  ========  ========
 
 The 24-unit offset is the figure recorded for the first cut. The core
 bench made no decision errors at 48 units.

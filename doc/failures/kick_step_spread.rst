@@ -37,8 +37,7 @@ The shift is a real change of the decision and not only of the reading.
 At 24 tail units sense amplifier 1 needs 450 to 550 ps from lat1 to a
 0.6 V output difference. With lat 200 ps late it is still integrating
 when phi2_b begins to fall, about 420 ps after the v1 hold edge, and the
-PMOS overlap pulls v2 down by about 25 mV before that PMOS conducts. A
-tail of 48 units made the decision 120 ps faster and the shift 0.23 mV.
+PMOS overlap pulls v2 down by about 25 mV before that PMOS conducts.
 
 2.3 Measurement
 ~~~~~~~~~~~~~~~
@@ -59,36 +58,53 @@ two PMOS cut-offs (threshold_input_mv and threshold_input_shift_mv).
 The transmission-gate NMOS is now at the minimum width (0.15u), and a
 smallest MIM from phi to each hold node cancels the PMOS gate feedthrough
 at every level. The hold node is 42.6 fF with both sense-amplifier gates.
-This halves the step spread. Neither row is met yet.
+This halves the step spread.
+
+The sense-amplifier tail is now 48 bias units (480 uA), so the decision
+ends about 95 ps sooner, and bit 5 of trim_bank has its own divider so
+that the held trim code does not lose accuracy at the faster tail (see
+the offset level drift note). The threshold shift is met at typ. The step
+spread is not.
 
 The figures of `signoff sim /tmp/dev_kick.toml kick --corner typ` are
 listed below.
 
-============================  =========  =========  =====
-Figure                        First cut  Now        Limit
-============================  =========  =========  =====
-step_spread_mv                2.91       1.48       0.5
-threshold_shift_mv            2.18       3.92       1
-threshold_input_shift_mv      3.34       5.13       1
-============================  =========  =========  =====
+========================  =========  ====  =====
+Figure                    First cut  Now   Limit
+========================  =========  ====  =====
+step_spread_mv            2.91       1.43  0.5
+threshold_shift_mv        2.18       0.28  1
+threshold_input_shift_mv  3.34       0.79  1
+========================  =========  ====  =====
 
-The threshold with lat on time moved by 1.6 mV with the new sampler,
-while the late threshold stayed at -3.6 to -3.8 mV on vin. A tail of
-48 units met the shift but raised the trimmed offset at typ to 4.75 mV
-(see the offset level drift note), so the tail stays at 24 units. The
-remaining spread needs either a larger hold node than the budget allows
-or a gate edge with a time constant of about 100 ps at the sampling
-PMOS, which a series resistor of 9 to 12 kohm gave in a test but rsil
-cannot provide in the core area. The threshold shift needs a decision
-that ends before phi2_b begins to fall, without the higher tail current.
+The remaining spread needs either a larger hold node than the budget
+allows or a gate edge with a time constant of about 100 ps at the
+sampling PMOS. A series resistor of 9 to 12 kohm gave that in a test,
+but rsil cannot provide it in the core area.
 
-The changes tried are recorded as DR-1 attempts 1 to 5.
+The same bench at the other DR-1 corners gave the figures below, with
+nothing tuned for them.
+
+==========  ==============  ==================  ========================
+Corner      step_spread_mv  threshold_shift_mv  threshold_input_shift_mv
+==========  ==============  ==================  ========================
+typ         1.43            0.28                0.79
+fast        1.50            8.06                12.28
+slow_cold   2.05            0.47                0.28
+==========  ==============  ==================  ========================
+
+The shift at fast was not analysed further. The non-overlap is shorter
+at fast, so a lat delayed by a fixed 200 ps is likely to meet the fall of
+phi2_b there.
+
+The changes tried are recorded as DR-1 attempts 1 to 6.
 
 4 Run
 -----
 
 `signoff sim /tmp/dev_kick.toml kick --corner typ` (about 330 CPU
-seconds) and `signoff sim /tmp/dev_kick.toml core --corner typ`. The DC
+seconds a corner), the same at fast and slow_cold, and
+`signoff sim /tmp/dev_kick.toml core --corner typ`. The DC
 pedestal runs use the kick circuit with vin from an ideal source, lat1
 held low and lat2 held high, and read v1 0.42 ns after its hold edge at
-0.70, 0.74, 0.96 and 1.00 V. The other corners were not run.
+0.70, 0.74, 0.96 and 1.00 V.
