@@ -69,7 +69,7 @@ alterparam iswing = 0
 * clocked run at the op's control voltage
 reset
 save v(vin) v(xrx.xloop.zero)
-tran 10p 40n
+tran 50p 40n
 meas tran zero_clocked avg v(xrx.xloop.zero) from=24n to=40n
 meas tran vin_early avg v(vin) from=16n to=24n
 meas tran vin_late avg v(vin) from=32n to=40n
@@ -81,7 +81,7 @@ set drift_op = "$&drift_op"
 alterparam ctrl_init = $ctrl_try
 reset
 save v(vin)
-tran 10p 40n
+tran 50p 40n
 meas tran vin_early_try avg v(vin) from=16n to=24n
 meas tran vin_late_try avg v(vin) from=32n to=40n
 let drift_try = vin_late_try - vin_early_try
@@ -98,7 +98,7 @@ alterparam iswing = $swing_run
 reset
 
 save v(vin) v(vset) v(d1) v(d2) v(xrx.xcore.v1) v(xrx.xcore.v2) i(vdd)
-tran 10p $&pattern_stop
+tran 50p $&pattern_stop
 meas tran supply_current avg i(vdd) from=$&counted_start to=$&counted_stop
 let power_uw = -supply_current*supply*1e6
 echo "power_uw = $&power_uw"

@@ -22,4 +22,8 @@ xn2 vin phi2   v2 vss sg13_lv_nmos w=0.15u l=0.13u   $ as xn1
 xb2 v2  phi2   cap_cmim w=1.15u l=1.15u              $ as xb1
 xc2 v2  vss    cap_cmim w=2.6u l=2.6u                $ as xc1
 
+* wire loads
+xcw1 v1 vss cparasitic c=1f
+xcw2 v2 vss cparasitic c=1f
+
 .ends sampler

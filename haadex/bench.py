@@ -132,13 +132,17 @@ def typical_run():
     """The receiver at typ on the 6 uA pattern, and a plot of vin and the decisions."""
     command = ["signoff", "sim", "signoff/rx.toml", "errors", "--corner", "typ",
                "--at", "iswing=6u", "--at", "imean=80u"]
-    subprocess.run(command, cwd=spice.ROOT, check=True)
-    records = sorted((spice.ROOT / "build" / "signoff").glob("rx.sim.errors/**/errors.txt"))
-    if not records:
-        raise HaadexError("the typical run wrote no errors.txt")
+
+    # A refused record is still plotted; signoff sim has printed why.
+    subprocess.run(command, cwd=spice.ROOT, check=False)
+    record = (spice.ROOT / "build" / "signoff" / "rx.sim.errors" / "spec" / "errors"
+              / "typ_imean_80u_iswing_6u" / "errors.txt")
+    if not record.exists():
+        raise HaadexError(f"the typical run wrote no {record}")
     from . import plot
     target = spice.ROOT / "doc" / "plots" / "typ_6u.png"
-    plot.decisions(read(records[-1]), target, corner_vdd_default=1.2)
+    plot.decisions(read(record), target, supply=1.2,
+                   title="typ, 6 uA swing, 80 uA mean: signoff sim signoff/rx.toml errors --corner typ")
     print(f"plot written to {target.relative_to(spice.ROOT)}")
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import pattern as pat
 
 
-def decisions(record, target, corner_vdd_default=1.2, start=None, stop=None):
+def decisions(record, target, supply=1.2, title=None, start=None, stop=None):
     """vin and the two decision outputs over three pattern periods."""
     import matplotlib
     matplotlib.use("Agg")
@@ -22,9 +22,11 @@ def decisions(record, target, corner_vdd_default=1.2, start=None, stop=None):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), dpi=100)
     top.plot(time * 1e9, vin, color="tab:blue", linewidth=1)
     top.set_ylabel("vin (V)")
+    if title:
+        top.set_title(title, fontsize=9)
     top.grid(alpha=0.3)
     bottom.plot(time * 1e9, d1, label="d1", linewidth=1)
-    bottom.plot(time * 1e9, d2 + 1.4 * corner_vdd_default, label="d2 (offset)", linewidth=1)
+    bottom.plot(time * 1e9, d2 + 1.4 * supply, label="d2 (offset)", linewidth=1)
     bottom.set_ylabel("outputs (V)")
     bottom.set_xlabel("time (ns)")
     bottom.legend(loc="upper right", fontsize=8)
