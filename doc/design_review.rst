@@ -15,8 +15,8 @@ first transistor-level receiver.
 2 Findings
 ==========
 
-The status column says what the named test showed in the runs recorded in the
-README's results table.
+The last column names the test and what it showed in the CI run recorded
+in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -37,6 +37,7 @@ README's results table.
        nodes as a cancelling pair.
      - ``kick`` bench (rows ``kick_step_spread`` at most 0.5 mV and
        ``kick_threshold_shift`` under 1 mV, at typ, fast and slow_cold).
+       Missed: spread 1.44 to 2.15 mV, shift 8.03 mV at fast (pending).
    * - DR-2
      - A 10 um long sink behind a 1:10 mirror puts a pole of 0.5 to 2 MHz
        under the crossover, and its drain loads vin.
@@ -44,7 +45,8 @@ README's results table.
      - Sink and mirror about 1 um long, ratio at most 1:3, mirror pole at
        least 10 times the highest crossover at the lowest mean.
      - ``sink_ac`` bench (row ``sink_pole``, transconductance and pole at
-       5, 10, 150 and 180 uA, every corner).
+       5, 10, 150 and 180 uA, every corner). Missed at slow by 0.2 MHz
+       (pending).
    * - DR-3
      - A single-device V-to-I makes the loop gain follow the mean current
        by 7 to 12 times.
@@ -53,6 +55,7 @@ README's results table.
        OTA has a constant-gm bias.
      - ``stability`` bench prints the overshoot and the sink's 10 to 90 %
        rise time at 10 and 150 uA; goal ``rise_ratio`` at most 3.
+       Missed: 8.83 (pending).
    * - DR-4
      - Error benches that start from the DC point push vin eight steps off
        centre and bias the node mean.
@@ -62,6 +65,7 @@ README's results table.
      - ``errors`` bench: the common-level meter prints the first and last
        period means and vin's extremes, and refuses a record whose means
        differ by more than 10 mV or whose vin leaves 0.69 to 1.01 V.
+       Records refused at fast (pending).
    * - DR-5
      - From 0 V the sink-control node needs about 4.5 us to reach the
        sink's turn-on at the step's slew.
@@ -70,7 +74,8 @@ README's results table.
        in nanoseconds and never acts at 5 uA and above.
      - Rows ``powerup_overshoot`` and ``powerup_settle`` at every corner.
        The sweep of 10, 80 and 150 uA with 10 ns and 1 us supply ramps is
-       not built yet (signoff/pending).
+       not built yet (signoff/pending). Powerup settle missed at slow
+       (pending).
    * - DR-6
      - At slow_cold the SC resistor's switches sit in their dead zone over
        the control-node range, so the ripple pole falls onto the crossover.
@@ -78,7 +83,8 @@ README's results table.
      - The control-node range is stated at every corner and the SC switches
        conduct over all of it.
      - ``scres`` bench (row ``scres_error``, effective value within 10 % of
-       1/(f C) over 0.2 to 0.8 V).
+       1/(f C) over 0.2 to 0.8 V). Met at typ and fast, missed at slow
+       and slow_cold (pending).
    * - DR-7
      - With a 0.2 fF unit on a 10 fF node the trim step is about 4 mV, and
        the trim weight drifts with temperature and input level.
@@ -89,6 +95,7 @@ README's results table.
      - ``offset`` bench prints ``lsb_mv`` and the worst residue over input
        levels of 0.72, 0.85 and 0.98 V (row ``offset``). The second seed
        set at slow and slow_cold is not built yet (signoff/pending).
+       Missed at slow, 7.36 mV (pending).
    * - DR-8
      - The loop window cannot meet droop and overshoot at its top, and
        linear acquisition of a 100 uA step is impossible.
@@ -97,23 +104,28 @@ README's results table.
        rate-limited slew boost beyond about 200 mV from vset.
      - ``errors`` bench prints ``last_step_ratio`` (row ``last_step``,
        at least 0.8); rows of the stability, step and powerup benches.
+       The last step is 1.00 to 1.06 of the mean step where measured.
    * - DR-9
      - The CI time of the bench table does not close in 4 CPU hours.
      - serious
      - Loop rows on a lighter deck without the SR latches, short stability
        runs, faults on short rows.
-     - CI wall time and every bench's CPU seconds in the README.
+     - CI wall time and every bench's CPU seconds in the README. Missed:
+       36 min 44 s against 35 min (pending).
    * - DR-10
      - The receiver loads vin with 60 to 100 fF, not the planned 50 fF.
      - minor
      - C_in budgeted at 70 fF and the 6 uA step at 24.5 mV.
      - ``errors`` bench prints ``cin_ff``, the receiver's own capacitance
-       measured from the step.
+       measured from the step: 116 to 124 fF at typ, so the 6 uA step
+       is about 22 mV, not 24.5 mV.
    * - DR-11
      - The transmission gate's NMOS is off over the whole vin window.
      - minor
-     - Timing refers to the PMOS cut-off, and the NMOS is sized to balance
-       the PMOS's charge injection.
+     - Timing refers to the PMOS cut-off. The NMOS is kept at minimum
+       width, because a wide one still tracks weakly below 0.75 V, and a
+       small MIM from phi to each hold node balances the PMOS's
+       feedthrough in its place.
      - Covered by the ``kick`` bench of DR-1.
    * - R2-1
      - Error and sensitivity runs have no offset and no noise, so a budget
@@ -125,10 +137,9 @@ README's results table.
        LSB) from balance, in opposite directions on the two amplifiers.
        The noise share is the error budget's 6 mV, since the .noise
        estimate is not built yet.
-     - Row ``errors_6u_offset`` at typ. It fails (signoff/pending): the
-       moved codes give 39 errors, more than 10 mV of offset against a
-       22 mV step can explain, so the in-circuit weight of a large code
-       move is still open.
+     - Row ``errors_6u_offset`` at typ, met with 0 errors in the CI run.
+       The first cut of the sense amplifier gave 39 errors here, from an
+       undivided trim MSB whose weight moved with the input level.
    * - R2-2
      - Runs and the preamble are even, so sense amplifier 2 alone decides
        the last bit of every run and d1 and d2 carry the same stream.

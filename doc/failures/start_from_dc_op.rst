@@ -23,18 +23,19 @@ microsecond to take this out.
 3 Fix
 -----
 
-The error deck first computes the operating point, then runs 48 ns of
-clocks at the mean light, and starts the counted run with an initial
-condition on the hold node (vin's operating point), the control node (its
-operating point) and the filter's bottom plate (its mean over the last
-16 ns of the clocked run). The mean of vin then moves by 6.5 to 10.3 mV
-over the counted window at typ. The lasting fix is in the circuit: switches
-whose charge cancels on the loop filter, so the clocked state equals the
-operating point.
+The error deck first computes the operating point and then runs 40 ns of
+clocks at the mean light twice, with vin and the hold node held at the
+operating point at t = 0. The first run gives the clocked mean of the
+filter's bottom plate, and the second, with the control node 2 mV higher,
+gives a secant step on the control voltage that stops vin from drifting.
+The counted run starts from that state. The mean of vin then moves by
+about 8 mV over the counted window at typ and 6 uA. The lasting fix is in
+the circuit: switches whose charge cancels on the loop filter, so that the
+clocked state equals the operating point.
 
 4 Run
 -----
 
-`signoff sim signoff/rx.toml errors --corner typ`, before and after the
-change, and a 200 ns loop deck at 80 uA with the nodes of the loop filter
-saved.
+`signoff sim signoff/rx.toml errors --corner typ --at iswing=6u --at
+imean=80u`, before and after each change, and a 200 ns loop deck at 80 uA
+with the nodes of the loop filter saved.
