@@ -163,5 +163,6 @@ machine ran eight benches side by side.
 | scres     | 4    | 424         | 112         |             |
 | sink_ac   | 4    | 16          | 5           |             |
 
-The whole CI took 36 min 44 s on 8 cores, over the 35 min target, and is
+The whole CI took 36 min 44 s, and 37 min 47 s in a second run, on 8 cores,
+over the 35 min target, and is
 listed in `signoff/pending`. The loop benches are the longest runs.
