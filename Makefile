@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/rx.toml
 
-.PHONY: all build test pytest signoff typ-run pattern lock clean
+.PHONY: all build test pytest signoff typ-run plot-deps pattern lock clean
 
 all: test
 
@@ -27,8 +27,13 @@ signoff: build
 test: pytest signoff
 
 # the receiver at typical on the 6 uA pattern, with a plot of vin and the decisions
-typ-run:
+typ-run: plot-deps
 	$(PYTHON) -m haadex.bench typ-run
+
+# NumPy and matplotlib for the measurement package and its plots
+plot-deps:
+	$(PYTHON) -c 'import numpy, matplotlib' 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --root-user-action=ignore numpy matplotlib
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

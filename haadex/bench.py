@@ -1,102 +1,243 @@
 # ----------------------------------------------------------------------------
-# bench.py: sensitivity, latency and typical-run command benches
+# bench.py: error, sensitivity and latency command benches
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import biterrors, latency, spice
+from . import biterrors, latency, noise, post, spice, trim
+from . import offset as comparator
 from . import pattern as pat
-from .waveform import HaadexError, read
+from .waveform import HaadexError, read, spice_number
 
 ERRORS_DECK = spice.ROOT / "benches" / "errors.sp"
+START_DECK  = spice.ROOT / "benches" / "start.sp"
 TITLE       = "Haadex receiver on the bit pattern"
+START_TITLE = "Haadex start state of the loop"
 
-SENS_MEAN      = "80u"
-SENS_SWING_UA  = 6.0
-SENS_ROUNDS    = 2          # rounds of three parallel runs, 0.375 uA resolution
-SENS_CEILING   = 12.0       # uA searched up to when 6 uA fails
-PARALLEL_RUNS  = 3
+TRIMMED_OFFSET_MV = 4.0     # the specification's trimmed offset
+PARALLEL_RUNS     = 3
 
-# Trim codes moved from balance by 10 mV of input offset: 4 mV of trimmed
-# offset and 6 mV for noise, at the typical LSB of about 0.53 mV. The noise
-# share is the plan's error-budget figure, not yet a .noise estimate.
-OFFSET_CODES   = 19
-LATENCY_SWING  = "8u"
-LATENCY_MEANS  = ("10u", "150u")
+SENS_MEAN       = "80u"
+SENS_SWING_UA   = 6.0
+SENS_CEILING_UA = 12.0
+SENS_RESOLUTION = 0.05      # of the sensitivity
+SENS_ROUNDS     = 5
+STEP_MV_PER_UA  = pat.T_BIT / noise.C_VIN * 1e-6 * 1e3
+
+LATENCY_SWING = "8u"
+LATENCY_MEANS = ("10u", "150u")
 
 
 def corner_vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
+def corner_temp():
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
 def run_folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def error_run(folder, swing_ua, mean=SENS_MEAN, extra=None):
-    """One 0.53 us run of the error pattern; returns bit errors and deck figures."""
-    params = {"iswing": f"{swing_ua:.4f}u", "imean": mean}
-    params.update(extra or {})
-    figures = spice.run(folder, TITLE, spice.deck_body(ERRORS_DECK), params)
-    record = read(folder / "errors.txt")
-    return biterrors.count(record, corner_vdd()).count, figures
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if not value:
+        raise HaadexError(f"SIGNOFF_{name.upper()} is not set")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Offset and noise shift
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Shift:
+    balance: int            # signed code of a nominal amplifier at 1.2 V, 27 C
+    lsb_mv: float           # smallest LSB over the input range at this corner
+    noise_mv: float         # seven sigma of the .noise estimate
+    codes: int
+
+    @property
+    def shift_mv(self):
+        return self.codes * self.lsb_mv
+
+    def params(self, sign=1):
+        """Trim codes with amplifier 1 moved by +codes and amplifier 2 by -codes."""
+        first = trim.codes(self.balance + sign * self.codes)
+        second = trim.codes(self.balance - sign * self.codes)
+        return {"code1a": first[0], "code1b": first[1], "code2a": second[0], "code2b": second[1]}
+
+    def report(self):
+        return {"balance_code": self.balance, "lsb_mv": self.lsb_mv, "noise_shift_mv": self.noise_mv,
+                "shift_codes": self.codes, "shift_mv": self.shift_mv}
+
+
+def offset_shift(folder, offset_free=False):
+    """Balance code, LSB and the code shift of 4 mV plus seven sigma of noise."""
+    folder = Path(folder)
+    balance, lsb = trim_reference(folder / "balance")
+    estimate = noise.estimate(folder / "noise", corner_temp())
+    if lsb <= 0:
+        raise HaadexError(f"trim LSB of {lsb} mV")
+    codes = 0 if offset_free else math.ceil((TRIMMED_OFFSET_MV + estimate.shift_mv) / lsb)
+    shift = Shift(balance, lsb, estimate.shift_mv, codes)
+    for sign in (1, -1):
+        shift.params(sign)
+    return shift
+
+
+def trim_reference(folder):
+    """Balance code at 1.2 V, 27 C and the LSB at this corner, from the offset deck."""
+    body = comparator.CIRCUIT + comparator.control(corner_vdd(), corner_temp())
+    values = spice.run(folder, "* trim reference of a nominal sense amplifier", body)
+    for name in ("code", "lsb_v"):
+        if name not in values:
+            raise HaadexError(f"{folder}: the trim search printed no {name}")
+    return int(values["code"]), values["lsb_v"] * 1e3
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+SETTLE_RATIO = 0.5          # slowest decay per window that is extrapolated
+
+
+def settled(first, second, third):
+    """Final value of an exponential from three equally spaced window means.
+
+    A decay slower than SETTLE_RATIO a window is a drift, not the settling of
+    the filter's plates, and the last window stands.
+    """
+    early, late = second - first, third - second
+    if early == 0 or not 0 < late / early < SETTLE_RATIO:
+        return third
+    return third + late ** 2 / (early - late)
+
+
+def start_state(folder, mean, codes):
+    """Loop state at the mean light from the open-loop probe of benches/start.sp."""
+    params = {"imean": mean, "iswing": "0"}
+    params.update(codes)
+    figures = spice.run(folder, START_TITLE, spice.deck_body(START_DECK), params, minutes=10)
+    for name in ("ctrl_start_v", "zero_a_v", "zero_b_v", "zero_c_v", "vin_op_v", "slope_s"):
+        if name not in figures:
+            raise HaadexError(f"{folder}: the start probe printed no {name}")
+    if figures["slope_s"] >= 0:
+        raise HaadexError(f"{folder}: the held current rises with the control voltage "
+                          f"({figures['slope_s']:.3g} S), the sink does not respond")
+    zero = settled(figures["zero_a_v"], figures["zero_b_v"], figures["zero_c_v"])
+    return {"ctrl_init": f"{figures['ctrl_start_v']:.6f}", "zero_init": f"{zero:.6f}",
+            "hold_init": f"{figures['vin_op_v']:.6f}"}
+
+
+def error_run(folder, swing_ua, mean, codes, start, body=None):
+    """One run of the error pattern; returns the record and the deck's figures."""
+    params = {"imean": mean, "iswing": f"{swing_ua:.4f}u"}
+    params.update(codes)
+    params.update(start)
+    figures = spice.run(folder, TITLE, body or spice.deck_body(ERRORS_DECK), params)
+    return read(Path(folder) / "errors.txt"), figures
+
+
+def half_errors(record):
+    """Errors before and after the idle bit that moves the run boundaries."""
+    failing = biterrors.count(record, corner_vdd()).failing
+    first = sum(1 for number in failing if number < pat.ERRORS_INSERTED)
+    return first, len(failing) - first
 
 
 def parallel(jobs):
-    """Run (folder, swing, extra) jobs side by side, one ngspice thread each."""
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = [pool.submit(error_run, folder, swing, extra=extra) for folder, swing, extra in jobs]
+        futures = [pool.submit(job, *arguments) for job, *arguments in jobs]
         return [future.result() for future in futures]
 
 
-def trim_codes(shift):
-    """Signed trim shift k as the a and b codes about mid-scale."""
-    half = shift // 2
-    return 32 - half, 32 + shift - half
+def show(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
 
 
-def offset_params(shift):
-    code1a, code1b = trim_codes(shift)
-    code2a, code2b = trim_codes(-shift)
-    return {"code1a": code1a, "code1b": code1b, "code2a": code2a, "code2b": code2b}
+# ----------------------------------------------------------------------------
+# Errors
+# ----------------------------------------------------------------------------
+
+def errors():
+    folder = run_folder()
+    mean, swing = setting("imean"), spice_number(setting("iswing")) * 1e6
+    shift = offset_shift(folder)
+    show(shift.report())
+    codes = shift.params()
+    start = start_state(folder / "start", mean, codes)
+    record, figures = error_run(folder / "run", swing, mean, codes, start)
+    first, second = half_errors(record)
+    show({"errors_first_half": first, "errors_second_half": second, "power_uw": figures["power_uw"]})
+    show(post.errors_figures(record, corner_vdd(), swing * 1e-6))
 
 
 # ----------------------------------------------------------------------------
 # Sensitivity
 # ----------------------------------------------------------------------------
 
-def sensitivity():
+def trial_swings(failing, passing, estimate, first_round):
+    """Three swings to try inside the bracket (failing, passing)."""
+    if first_round and failing < estimate < passing:
+        swings = [estimate * factor for factor in (0.9, 1.0, 1.1)]
+        return [swing for swing in swings if failing < swing < passing] or [estimate]
+    width = (passing - failing) / (PARALLEL_RUNS + 1)
+    return [failing + width * (number + 1) for number in range(PARALLEL_RUNS)]
+
+
+def narrow(failing, passing, results):
+    """New bracket from (swing, errors) results; passing is the smallest clean swing."""
+    for swing, count in results:
+        if count == 0:
+            passing = min(passing, swing)
+    for swing, count in results:
+        if count and swing < passing:
+            failing = max(failing, swing)
+    return failing, passing
+
+
+def sensitivity(offset_free=False):
     folder = run_folder()
-    (errors, figures), (shifted, _) = parallel([
-        (folder / "swing_6u", SENS_SWING_UA, None),
-        (folder / "swing_6u_offset", SENS_SWING_UA, offset_params(OFFSET_CODES)),
-    ])
-    print(f"errors_6u = {errors}")
-    print(f"errors_6u_offset = {shifted}")
-    print(f"power_uw = {figures['power_uw']:.6g}")
+    shift = offset_shift(folder, offset_free)
+    show(shift.report())
+    codes = shift.params()
+    start = start_state(folder / "start", SENS_MEAN, codes)
+
+    record, figures = error_run(folder / "swing_6u", SENS_SWING_UA, SENS_MEAN, codes, start)
+    count = biterrors.count(record, corner_vdd()).count
+    first, second = half_errors(record)
+    show({"errors_6u": count, "errors_6u_first_half": first, "errors_6u_second_half": second,
+          "power_uw": figures["power_uw"]})
 
     # smallest error-free swing, three trial swings a round
-    if errors == 0:
-        passing, failing = SENS_SWING_UA, 0.0
-    else:
-        passing, failing = SENS_CEILING, SENS_SWING_UA
-    for round_number in range(SENS_ROUNDS):
-        width = (passing - failing) / (PARALLEL_RUNS + 1)
-        swings = [failing + width * (k + 1) for k in range(PARALLEL_RUNS)]
-        results = parallel([(folder / f"round{round_number}_{k}", swing, None)
-                            for k, swing in enumerate(swings)])
-        for swing, (count, _) in zip(swings, results):
-            if count == 0:
-                passing = min(passing, swing)
-        failing = max([failing] + [swing for swing, (count, _) in zip(swings, results)
-                                   if count and swing < passing])
-    if errors and passing == SENS_CEILING:
-        raise HaadexError(f"no error-free swing found up to {SENS_CEILING} uA")
-    print(f"sensitivity_ua = {passing:.4g}")
+    failing, passing = (0.0, SENS_SWING_UA) if count == 0 else (SENS_SWING_UA, SENS_CEILING_UA)
+    estimate = max(shift.shift_mv, 1.0) / STEP_MV_PER_UA
+    found = count == 0
+    for number in range(SENS_ROUNDS):
+        if found and passing - failing <= SENS_RESOLUTION * passing:
+            break
+        swings = trial_swings(failing, passing, estimate, number == 0)
+        jobs = [(error_run, folder / f"round{number}_{index}", swing, SENS_MEAN, codes, start)
+                for index, swing in enumerate(swings)]
+        results = [(swing, biterrors.count(run_record, corner_vdd()).count)
+                   for swing, (run_record, _) in zip(swings, parallel(jobs))]
+        for swing, errors_count in results:
+            print(f"* trial {swing:.4g} uA: {errors_count} errors")
+        failing, passing = narrow(failing, passing, results)
+        found = found or any(errors_count == 0 for _, errors_count in results)
+    if not found:
+        raise HaadexError(f"no error-free swing found up to {SENS_CEILING_UA} uA")
+    show({"sensitivity_ua": passing, "resolution_pct": (passing - failing) / passing * 100})
 
 
 # ----------------------------------------------------------------------------
@@ -104,21 +245,23 @@ def sensitivity():
 # ----------------------------------------------------------------------------
 
 def latency_body():
+    """The error deck on the short latency pattern."""
     body = spice.deck_body(ERRORS_DECK)
-    body = body.replace("benches/parts/pattern.inc", "benches/parts/pattern_latency.inc")
-    return body.replace(" vin pat photodiode", " vin patl photodiode")
+    if "benches/parts/pattern.inc" not in body:
+        raise HaadexError(f"{ERRORS_DECK}: pattern include not found")
+    return body.replace("benches/parts/pattern.inc", "benches/parts/pattern_latency.inc")
 
 
 def clock_latency():
     folder = run_folder()
     body = latency_body()
-    if "pattern_latency.inc" not in body or "patl photodiode" not in body:
-        raise HaadexError(f"{ERRORS_DECK}: pattern include or photodiode line not found")
+    codes = Shift(0, 1.0, 0.0, 0).params()
     means = []
     for mean in LATENCY_MEANS:
-        sub = folder / f"mean_{mean}"
-        spice.run(sub, TITLE, body, {"iswing": LATENCY_SWING, "imean": mean})
-        value = latency.mean_latency_ps(read(sub / "errors.txt"), corner_vdd(), pat.LATENCY)
+        start = start_state(folder / f"start_{mean}", mean, codes)
+        record, _ = error_run(folder / f"mean_{mean}", spice_number(LATENCY_SWING) * 1e6, mean, codes,
+                              start, body)
+        value = latency.mean_latency_ps(record, corner_vdd(), pat.LATENCY)
         print(f"latency_{mean}_ps = {value:.6g}")
         means.append(value)
     print(f"spread_ps = {latency.spread_ps(means):.6g}")
@@ -130,23 +273,29 @@ def clock_latency():
 
 def typical_run():
     """The receiver at typ on the 6 uA pattern, and a plot of vin and the decisions."""
-    command = ["signoff", "sim", "signoff/rx.toml", "errors", "--corner", "typ",
-               "--at", "iswing=6u", "--at", "imean=80u"]
+    command = ["signoff", "sim", "signoff/rx.toml", "sens", "--corner", "typ"]
 
-    # A refused record is still plotted; signoff sim has printed why.
+    # A failed bench still leaves its 6 uA record, which is plotted; signoff has printed why.
     subprocess.run(command, cwd=spice.ROOT, check=False)
-    record = (spice.ROOT / "build" / "signoff" / "rx.sim.errors" / "spec" / "errors"
-              / "typ_imean_80u_iswing_6u" / "errors.txt")
+    record = (spice.ROOT / "build" / "signoff" / "rx.sim.sens" / "spec" / "sens" / "typ"
+              / "swing_6u" / "errors.txt")
     if not record.exists():
         raise HaadexError(f"the typical run wrote no {record}")
     from . import plot
     target = spice.ROOT / "doc" / "plots" / "typ_6u.png"
     plot.decisions(read(record), target, supply=1.2,
-                   title="typ, 6 uA swing, 80 uA mean: signoff sim signoff/rx.toml errors --corner typ")
+                   title="typ, 6 uA swing, 80 uA mean, trim moved off balance: "
+                         "signoff sim signoff/rx.toml sens --corner typ")
     print(f"plot written to {target.relative_to(spice.ROOT)}")
 
 
-COMMANDS = {"sens": sensitivity, "latency": clock_latency, "typ-run": typical_run}
+COMMANDS = {
+    "errors":                  errors,
+    "sens":                    sensitivity,
+    "sens-offset-free":        lambda: sensitivity(offset_free=True),
+    "latency":                 clock_latency,
+    "typ-run":                 typical_run,
+}
 
 
 def main(argv):

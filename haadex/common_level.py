@@ -8,15 +8,17 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import pattern as pat
+from .latency import crossing_time
 from .waveform import HaadexError
 
 DRIFT_LIMIT = 10e-3
 VIN_LOW     = 0.69
 VIN_HIGH    = 1.01
 
-STEP_DELAY  = 0.1e-9        # after the PMOS cut-off, before lat rises and kicks
 PHOTODIODE  = 420e-15
 HOLD_NODES  = ("xrx.xcore.v1", "xrx.xcore.v2")
+EDGE_NODES  = {"d1": ("xrx.phi1_b", "xrx.lat1"), "d2": ("xrx.phi2_b", "xrx.lat2")}
+EDGE_SEARCH = 1e-9          # window for a corner's edges after the nominal hold edge
 
 
 class RecordRefused(HaadexError):
@@ -36,6 +38,13 @@ class CommonLevel:
     vin_min_v: float
     vin_max_v: float
     periods: int
+    period_means: tuple = ()
+
+    @property
+    def spread_v(self):
+        """Largest difference between any two period means."""
+        means = self.period_means or (self.first_v, self.last_v)
+        return max(means) - min(means)
 
     @property
     def mean_offset_mv(self):
@@ -66,14 +75,15 @@ def measure(record, pattern=pat.ERRORS):
         vin_min_v=low,
         vin_max_v=high,
         periods=periods,
+        period_means=tuple(float(mean) for mean in means),
     ))
 
 
 def check(level):
     """Refuse a record that has not settled or that leaves the vin window."""
-    drift = abs(level.last_v - level.first_v)
-    if drift > DRIFT_LIMIT:
-        raise RecordRefused(f"vin mean moves {drift * 1e3:.1f} mV from the first to the last period "
+    spread = level.spread_v
+    if spread > DRIFT_LIMIT:
+        raise RecordRefused(f"vin period means span {spread * 1e3:.1f} mV "
                             f"(limit {DRIFT_LIMIT * 1e3:g} mV), the loop has not settled")
     if level.vin_min_v < VIN_LOW or level.vin_max_v > VIN_HIGH:
         raise RecordRefused(f"vin spans {level.vin_min_v:.3f} to {level.vin_max_v:.3f} V, "
@@ -85,13 +95,36 @@ def check(level):
 # Per-bit steps on the hold nodes
 # ----------------------------------------------------------------------------
 
+def rising_edge(record, name, start, level):
+    times, values = record.segment(name, start, start + EDGE_SEARCH)
+    time = crossing_time(times, values, level, rising=True)
+    if time is None:
+        raise HaadexError(f"{record.source}: {name} does not rise within "
+                          f"{EDGE_SEARCH * 1e9:g} ns of {start * 1e9:.3f} ns")
+    return time
+
+
+def sample_time(record, index, rail):
+    """Midway between the hold phase's edge and the comparator clock's, at this corner.
+
+    The step is read after the sampler has let go and before the evaluating
+    amplifier kicks the held nodes, and both edges move with the corner.
+    """
+    phase, lat = EDGE_NODES[pat.output(index)]
+    held = rising_edge(record, phase, pat.end_time(index) - EDGE_SEARCH / 2, rail / 2)
+    fired = rising_edge(record, lat, held, rail / 2)
+    return (held + fired) / 2
+
+
 def steps(record, pattern=pat.ERRORS, nodes=HOLD_NODES):
     """New minus old hold node just after each counted bit's hold edge."""
-    record.need(*nodes)
+    edges = [name for pair in EDGE_NODES.values() for name in pair]
+    record.need(*nodes, *edges)
+    rail = max(float(np.max(record[name])) for name in edges)
     first, second = nodes
     result = {}
     for index in pattern.counted_indices:
-        time = pat.end_time(index) + STEP_DELAY
+        time = sample_time(record, index, rail)
         new, old = (first, second) if pat.output(index) == "d1" else (second, first)
         result[index] = float(record.at(new, time) - record.at(old, time))
     return result

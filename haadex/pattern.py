@@ -119,7 +119,7 @@ def build(counted_bits, inserted_after=None, source="vpat", node="pat"):
 
 
 ERRORS = build(ERRORS_COUNTED, ERRORS_INSERTED)
-LATENCY = build(LATENCY_COUNTED, source="vpatl", node="patl")
+LATENCY = build(LATENCY_COUNTED)
 
 
 # ----------------------------------------------------------------------------

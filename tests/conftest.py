@@ -20,6 +20,7 @@ GRID      = 50e-12          # every pattern and output corner lies on this grid
 OUTPUT_DELAY = 0.3e-9
 OUTPUT_EDGE  = 50e-12
 NON_OVERLAP  = 0.5e-9
+LAT_DELAY    = 0.125e-9     # comparator clock after the hold edge
 
 
 # ----------------------------------------------------------------------------
@@ -56,12 +57,27 @@ def bit_index(time):
     return np.floor((time - pat.T0) / pat.T_BIT + 1e-6).astype(int)
 
 
-def hold_node(time, vin, parity):
+def hold_node(time, vin, parity, delay=0.0):
     """Ideal sampler node that holds on edges of the given parity (0 for v2, 1 for v1)."""
-    last = bit_index(time)
+    last = bit_index(time - delay)
     edge = np.where((last - parity) % 2 == 0, last, last - 1)
-    held = (edge >= 0) & (time < pat.boundary(edge + 1) + NON_OVERLAP)
-    return np.where(held, np.interp(pat.boundary(edge), time, vin), vin)
+    held = (edge >= 0) & (time < pat.boundary(edge + 1) + delay + NON_OVERLAP)
+    return np.where(held, np.interp(pat.boundary(edge) + delay, time, vin), vin)
+
+
+def phase_wave(time, parity, delay=0.0):
+    """phi_b high from each hold edge of the given parity for the non-overlap."""
+    last = bit_index(time - delay)
+    edge = np.where((last - parity) % 2 == 0, last, last - 1)
+    start = pat.boundary(edge) + delay
+    high = (edge >= 0) & (time >= start) & (time < start + NON_OVERLAP)
+    return VDD * high
+
+
+def lat_wave(time, parity, delay=0.0):
+    """Comparator clock high from LAT_DELAY after its hold edge to the next hold edge's."""
+    last = bit_index(time - delay - LAT_DELAY)
+    return VDD * (((last - parity) % 2 == 0) & (last >= 0))
 
 
 def output_wave(time, events):
@@ -75,7 +91,7 @@ def output_wave(time, events):
 
 
 def errors_record(pattern=pat.ERRORS, offset=0.0, capacitor=CAPACITOR, gains=None, sent=None,
-                  inverted=False, flipped=(), drift=0.0, stop=None):
+                  inverted=False, flipped=(), drift=0.0, stop=None, edge_delay=0.0):
     """Ideal receiver: integrated photocurrent on vin, ideal hold nodes, NRZ d1 and d2."""
     stop = pattern.stop_time if stop is None else stop
     time = np.arange(0.0, stop + GRID / 2, GRID)
@@ -100,8 +116,12 @@ def errors_record(pattern=pat.ERRORS, offset=0.0, capacitor=CAPACITOR, gains=Non
         "vset": np.full_like(time, VSET),
         "d1": output_wave(time, events["d1"]),
         "d2": output_wave(time, events["d2"]),
-        "xrx.xcore.v1": hold_node(time, vin, 1),
-        "xrx.xcore.v2": hold_node(time, vin, 0),
+        "xrx.xcore.v1": hold_node(time, vin, 1, edge_delay),
+        "xrx.xcore.v2": hold_node(time, vin, 0, edge_delay),
+        "xrx.phi1_b": phase_wave(time, 1, edge_delay),
+        "xrx.phi2_b": phase_wave(time, 0, edge_delay),
+        "xrx.lat1": lat_wave(time, 1, edge_delay),
+        "xrx.lat2": lat_wave(time, 0, edge_delay),
     }
     return Waveform(time, columns, source="synthetic errors record")
 

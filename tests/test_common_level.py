@@ -73,6 +73,25 @@ def test_drifting_record_is_refused(drift):
         common_level.measure(level_record(lambda t: VSET + slope * (t - START) + 0.05 * triangle(t)))
 
 
+def bulge(height):
+    """A level that leaves and returns, equal in the first and the last period."""
+    middle = START + 6 * pat.PERIOD
+    return lambda t: VSET + height * np.exp(-((t - middle) / (2 * pat.PERIOD)) ** 2) + 0.05 * triangle(t)
+
+
+@pytest.mark.parametrize("height", [12e-3, -12e-3])
+def test_bulge_between_equal_ends_is_refused(height):
+    with pytest.raises(RecordRefused, match="period means span"):
+        common_level.measure(level_record(bulge(height)))
+
+
+@pytest.mark.parametrize("height", [8e-3, -8e-3])
+def test_small_bulge_is_accepted(height):
+    level = common_level.measure(level_record(bulge(height)))
+    assert abs(level.last_v - level.first_v) < 1e-3
+    assert level.spread_v == pytest.approx(abs(height), rel=0.1)
+
+
 @pytest.mark.parametrize("offset", [0.03, -0.05])
 def test_vin_outside_the_window_is_refused(offset):
     with pytest.raises(RecordRefused, match="outside"):
@@ -164,3 +183,25 @@ def test_flat_hold_nodes_fail(ideal):
 def test_truncated_hold_nodes_fail():
     with pytest.raises(WaveformError, match="truncated"):
         common_level.steps(errors_record(stop=400e-9))
+
+
+@pytest.mark.parametrize("delay", [0.2e-9, 0.35e-9])
+def test_steps_follow_a_late_hold_edge(delay):
+    # At the slow corners the hold edge comes later, and a fixed sample point reads a tracking node
+    late = common_level.steps(errors_record(edge_delay=delay))
+    step = ISWING * pat.T_BIT / CAPACITOR
+    assert late[55] == pytest.approx(-step, rel=2e-3)
+    assert late[63] == pytest.approx(step, rel=2e-3)
+
+
+def test_missing_comparator_clock_fails(ideal):
+    columns = {name: values for name, values in ideal.columns.items() if name != "xrx.lat2"}
+    with pytest.raises(WaveformError, match="no column xrx.lat2"):
+        common_level.steps(Waveform(ideal.time, columns))
+
+
+def test_comparator_clock_that_never_rises_fails(ideal):
+    columns = dict(ideal.columns)
+    columns["xrx.lat1"] = np.zeros_like(ideal.time)
+    with pytest.raises(HaadexError, match="does not rise"):
+        common_level.steps(Waveform(ideal.time, columns))

@@ -28,7 +28,8 @@ def folder(tmp_path_factory):
 
 def test_record_names(folder):
     record = read(folder / "errors.txt")
-    assert set(record.columns) == {"vin", "vset", "d1", "d2", "xrx.xcore.v1", "xrx.xcore.v2"}
+    assert set(record.columns) == {"vin", "vset", "d1", "d2", "xrx.xcore.v1", "xrx.xcore.v2",
+                                   "xrx.phi1_b", "xrx.phi2_b", "xrx.lat1", "xrx.lat2"}
     assert record.end == pytest.approx(pat.ERRORS.stop_time, abs=1e-12)
 
 

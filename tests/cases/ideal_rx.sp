@@ -42,6 +42,12 @@ cd2  d2 0 20f
 
 .subckt rx vin track1 track2 latch1 latch2 d1 d2
 xcore vin track1 track2 latch1 latch2 d1 d2 core
+
+* hold phases and comparator clocks, as phase_gen names them
+bphi1b phi1_b 0 v = {vdd} * (1 - v(track1))
+bphi2b phi2_b 0 v = {vdd} * (1 - v(track2))
+vlat1  lat1 0 pulse(0 {vdd} 3.175n 1p 1p 1.999n 4n)
+vlat2  lat2 0 pulse(0 {vdd} 1.175n 1p 1p 1.999n 4n)
 .ends rx
 
 xrx vin track1 track2 latch1 latch2 d1 d2 rx
@@ -51,5 +57,6 @@ set wr_vecnames
 set wr_singlescale
 tran 10p $&pattern_stop
 wrdata errors.txt v(vin) v(vset) v(d1) v(d2) v(xrx.xcore.v1) v(xrx.xcore.v2)
++ v(xrx.phi1_b) v(xrx.phi2_b) v(xrx.lat1) v(xrx.lat2)
 .endc
 .end
