@@ -16,14 +16,17 @@ Haadex errors: 200 bits of alternating eight-bit runs from the clocked state
 
 .control
 save v(vin) v(vset) v(d1) v(d2) v(xrx.xcore.v1) v(xrx.xcore.v2) i(vdd)
-+ v(xrx.phi1_b) v(xrx.phi2_b) v(xrx.lat1) v(xrx.lat2)
-tran 50p $&pattern_stop
++ v(xrx.phi1_b) v(xrx.phi2_b) v(xrx.lat1) v(xrx.lat2) v(xrx.xloop.ctrl)
+
+* A 100 ps ceiling on the time step moved no held step by more than 0.33 mV
+* against 50 ps, and takes 28 % less time. reltol=1e-3 moved them by 1.4 mV.
+tran 100p $&pattern_stop
 meas tran supply_current avg i(vdd) from=$&counted_start to=$&counted_stop
 let power_uw = -supply_current*supply*1e6
 echo "power_uw = $&power_uw"
 set wr_vecnames
 set wr_singlescale
 wrdata errors.txt v(vin) v(vset) v(d1) v(d2) v(xrx.xcore.v1) v(xrx.xcore.v2)
-+ v(xrx.phi1_b) v(xrx.phi2_b) v(xrx.lat1) v(xrx.lat2)
++ v(xrx.phi1_b) v(xrx.phi2_b) v(xrx.lat1) v(xrx.lat2) v(xrx.xloop.ctrl)
 .endc
 .end
