@@ -3,9 +3,12 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CONFIG  := signoff/rx.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OUTSIDE := runs/outside_ci.toml
+RECORDS := build/runs
 
-.PHONY: all build test pytest signoff typ-run plot-deps pattern lock clean
+.PHONY: all build test pytest signoff typ-run plot-deps pattern lock clean \
+        sensitivity-offset-free offset-seeds crossings
 
 all: test
 
@@ -19,10 +22,16 @@ pattern:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs whole, and a failed one fails the target after the rest have run.
 signoff: build
 	@echo "signoff/pending:"
 	@sed -e 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	@failed=""; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 test: pytest signoff
 
@@ -34,6 +43,29 @@ typ-run: plot-deps
 plot-deps:
 	$(PYTHON) -c 'import numpy, matplotlib' 2>/dev/null || \
 	    $(PYTHON) -m pip install --quiet --root-user-action=ignore numpy matplotlib
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/runs.rst
+# ----------------------------------------------------------------------------
+
+sensitivity-offset-free: build
+	@mkdir -p $(RECORDS)
+	signoff sim $(OUTSIDE) sens_free --corner typ --out build/signoff/sens_free \
+	    | tee $(RECORDS)/sensitivity_offset_free.txt
+
+offset-seeds: build
+	@mkdir -p $(RECORDS)
+	for corner in slow slow_cold; do \
+	    signoff sim $(OUTSIDE) offset --corner $$corner --out build/signoff/offset_$$corner; \
+	done | tee $(RECORDS)/offset_seeds.txt
+
+crossings: build
+	@mkdir -p $(RECORDS)
+	for corner in fast_hot_low slow_bcs fast_wcs; do \
+	    for bench in noise offset errors; do \
+	        signoff sim $(OUTSIDE) $$bench --corner $$corner --out build/signoff/crossing_$$bench; \
+	    done; \
+	done | tee $(RECORDS)/crossings.txt
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

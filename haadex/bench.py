@@ -28,6 +28,7 @@ SENS_SWING_UA   = 6.0
 SENS_CEILING_UA = 12.0
 SENS_RESOLUTION = 0.05      # of the sensitivity
 SENS_ROUNDS     = 5
+SENS_MARGIN_MV  = 4.0       # kickback and charge-injection budgets, for the first guess
 STEP_MV_PER_UA  = pat.T_BIT / noise.C_VIN * 1e-6 * 1e3
 
 LATENCY_SWING = "8u"
@@ -221,7 +222,7 @@ def sensitivity(offset_free=False):
 
     # smallest error-free swing, three trial swings a round
     failing, passing = (0.0, SENS_SWING_UA) if count == 0 else (SENS_SWING_UA, SENS_CEILING_UA)
-    estimate = max(shift.shift_mv, 1.0) / STEP_MV_PER_UA
+    estimate = (shift.shift_mv + SENS_MARGIN_MV) / STEP_MV_PER_UA
     found = count == 0
     for number in range(SENS_ROUNDS):
         if found and passing - failing <= SENS_RESOLUTION * passing:
