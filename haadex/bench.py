@@ -123,6 +123,48 @@ def settled(first, second, third):
     return third + late ** 2 / (early - late)
 
 
+CHECK_PERIOD = (pat.boundary(pat.IDLE_BITS + pat.RUN // 2),
+                pat.boundary(pat.IDLE_BITS + pat.RUN // 2) + pat.PERIOD)
+CHECK_WINDOW = 1e-9         # half width of the vin means at both ends
+CHECK_ROUNDS = 3
+
+
+def start_drift(record):
+    """vin's drift over the first whole pattern period, between equal pattern phases."""
+    start, stop = CHECK_PERIOD
+    first = record.mean("vin", start - CHECK_WINDOW, start + CHECK_WINDOW)
+    last = record.mean("vin", stop - CHECK_WINDOW, stop + CHECK_WINDOW)
+    return last - first
+
+
+def refine_start(folder, swing_ua, mean, codes, start, slope):
+    """Closed-loop check runs of the first pattern period, each moving the control node's start.
+
+    The open-loop probe sees neither the pattern's swing nor the first clock
+    edges' move of the filter, so vin may still drift. The first move takes
+    the excess current from the drift and the open-loop slope, and later moves
+    are secant steps on the drift itself. Only the control node moves, because
+    the bottom plate of Cz returns to its clocked level by itself.
+    """
+    stop = CHECK_PERIOD[1] + 2 * CHECK_WINDOW
+    history = []
+    for number in range(CHECK_ROUNDS):
+        extra = dict(start, run_stop=f"{stop * 1e9:.3f}n")
+        record, _ = error_run(Path(folder) / f"check{number}", swing_ua, mean, codes, extra)
+        ctrl = float(start["ctrl_init"])
+        drift = start_drift(record)
+        history.append((ctrl, drift))
+        if len(history) > 1 and history[-1][1] != history[-2][1]:
+            (before, drift_before), _ = history[-2:]
+            move = -drift * (ctrl - before) / (drift - drift_before)
+        else:
+            move = -noise.C_VIN * drift / pat.PERIOD / slope
+        print(f"* start check {number}: vin drift {drift * 1e3:.2f} mV a period, "
+              f"control start moved {move * 1e3:.3f} mV")
+        start = dict(start, ctrl_init=f"{ctrl + move:.6f}")
+    return start
+
+
 def start_state(folder, mean, codes):
     """Loop state at the mean light from the open-loop probe of benches/start.sp."""
     params = {"imean": mean, "iswing": "0"}
@@ -136,7 +178,7 @@ def start_state(folder, mean, codes):
                           f"({figures['slope_s']:.3g} S), the sink does not respond")
     zero = settled(figures["zero_a_v"], figures["zero_b_v"], figures["zero_c_v"])
     return {"ctrl_init": f"{figures['ctrl_start_v']:.6f}", "zero_init": f"{zero:.6f}",
-            "hold_init": f"{figures['vin_op_v']:.6f}"}
+            "hold_init": f"{figures['vin_op_v']:.6f}"}, figures["slope_s"]
 
 
 def error_run(folder, swing_ua, mean, codes, start, body=None):
@@ -176,7 +218,8 @@ def errors():
     shift = offset_shift(folder)
     show(shift.report())
     codes = shift.params()
-    start = start_state(folder / "start", mean, codes)
+    start, slope = start_state(folder / "start", mean, codes)
+    start = refine_start(folder / "start", swing, mean, codes, start, slope)
     record, figures = error_run(folder / "run", swing, mean, codes, start)
     first, second = half_errors(record)
     show({"errors_first_half": first, "errors_second_half": second, "power_uw": figures["power_uw"]})
@@ -212,7 +255,8 @@ def sensitivity(offset_free=False):
     shift = offset_shift(folder, offset_free)
     show(shift.report())
     codes = shift.params()
-    start = start_state(folder / "start", SENS_MEAN, codes)
+    start, slope = start_state(folder / "start", SENS_MEAN, codes)
+    start = refine_start(folder / "start", SENS_SWING_UA, SENS_MEAN, codes, start, slope)
 
     record, figures = error_run(folder / "swing_6u", SENS_SWING_UA, SENS_MEAN, codes, start)
     count = biterrors.count(record, corner_vdd()).count
@@ -259,7 +303,9 @@ def clock_latency():
     codes = Shift(0, 1.0, 0.0, 0).params()
     means = []
     for mean in LATENCY_MEANS:
-        start = start_state(folder / f"start_{mean}", mean, codes)
+        start, slope = start_state(folder / f"start_{mean}", mean, codes)
+        start = refine_start(folder / f"start_{mean}", spice_number(LATENCY_SWING) * 1e6, mean, codes,
+                             start, slope)
         record, _ = error_run(folder / f"mean_{mean}", spice_number(LATENCY_SWING) * 1e6, mean, codes,
                               start, body)
         value = latency.mean_latency_ps(record, corner_vdd(), pat.LATENCY)

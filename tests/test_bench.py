@@ -52,3 +52,24 @@ def test_step_per_microamp():
     # 2 ns of 1 uA on 540 fF
     assert bench.STEP_MV_PER_UA == pytest.approx(3.7037, rel=1e-4)
     assert math.isfinite(bench.STEP_MV_PER_UA)
+
+
+@pytest.mark.parametrize("drift", [3e-3, -5e-3])
+def test_start_drift_over_one_period(drift):
+    import numpy as np
+    from conftest import errors_record
+    from haadex import pattern as pat
+    from haadex.waveform import Waveform
+
+    ideal = errors_record(stop=60e-9)
+    start = bench.CHECK_PERIOD[0]
+    columns = dict(ideal.columns)
+    columns["vin"] = columns["vin"] + drift * (ideal.time - start) / pat.PERIOD
+    assert bench.start_drift(Waveform(ideal.time, columns)) == pytest.approx(drift, abs=2e-4)
+
+
+def test_start_drift_of_a_short_record_fails():
+    from conftest import errors_record
+    from haadex.waveform import WaveformError
+    with pytest.raises(WaveformError, match="truncated"):
+        bench.start_drift(errors_record(stop=40e-9))
