@@ -17,7 +17,7 @@
 xdp1 dl1 clk_n vdd vdd sg13_lv_pmos w=0.6u l=0.64u         $ weak, slow pull-up sets the non-overlap
 xdn1 dl1 clk_n vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long, matched fall of the delay node
 xw01 dl1 duty0 m01 vss sg13_lv_nmos w=0.6u l=0.13u         $ switch of the duty0 load
-xc01 m01 vss cap_cmim w=1.14u l=1.14u                      $ 2 fF, 68 ps of non-overlap
+xc01 m01 vss cap_cmim w=1.15u l=1.15u                      $ 2 fF, 68 ps of non-overlap
 xw11 dl1 duty1 m11 vss sg13_lv_nmos w=0.6u l=0.13u         $ switch of the duty1 load
 xc11 m11 vss cap_cmim w=1.75u l=1.75u                      $ 4.6 fF, 122 ps of non-overlap
 
@@ -33,7 +33,7 @@ xf1 phi1 phi1_b vss vss sg13_lv_nmos w=1u l=0.13u          $ half of xe1 for equ
 xdp2 dl2 clk_p vdd vdd sg13_lv_pmos w=0.6u l=0.64u         $ as xdp1
 xdn2 dl2 clk_p vss vss sg13_lv_nmos w=0.3u l=0.5u          $ as xdn1
 xw02 dl2 duty0 m02 vss sg13_lv_nmos w=0.6u l=0.13u         $ as xw01
-xc02 m02 vss cap_cmim w=1.14u l=1.14u                      $ as xc01
+xc02 m02 vss cap_cmim w=1.15u l=1.15u                      $ as xc01
 xw12 dl2 duty1 m12 vss sg13_lv_nmos w=0.6u l=0.13u         $ as xw11
 xc12 m12 vss cap_cmim w=1.75u l=1.75u                      $ as xc11
 
