@@ -71,8 +71,11 @@ class Shift:
 
     def params(self, sign=1):
         """Trim codes with amplifier 1 moved by +codes and amplifier 2 by -codes."""
-        first = trim.codes(self.balance + sign * self.codes)
-        second = trim.codes(self.balance - sign * self.codes)
+        try:
+            first = trim.codes(self.balance + sign * self.codes)
+            second = trim.codes(self.balance - sign * self.codes)
+        except ValueError as error:
+            raise HaadexError(f"trim shift of {self.codes} codes about {self.balance}: {error}") from error
         return {"code1a": first[0], "code1b": first[1], "code2a": second[0], "code2b": second[1]}
 
     def report(self):
@@ -83,7 +86,8 @@ class Shift:
 def offset_shift(folder, offset_free=False):
     """Balance code, LSB and the code shift of 4 mV plus seven sigma of noise."""
     folder = Path(folder)
-    balance, lsb = trim_reference(folder / "balance")
+    balance = comparator.balance_code(folder)
+    lsb = min(comparator.lsb_mv(folder, shift=balance).values())
     estimate = noise.estimate(folder / "noise", corner_temp())
     if lsb <= 0:
         raise HaadexError(f"trim LSB of {lsb} mV")
@@ -92,16 +96,6 @@ def offset_shift(folder, offset_free=False):
     for sign in (1, -1):
         shift.params(sign)
     return shift
-
-
-def trim_reference(folder):
-    """Balance code at 1.2 V, 27 C and the LSB at this corner, from the offset deck."""
-    body = comparator.CIRCUIT + comparator.control(corner_vdd(), corner_temp())
-    values = spice.run(folder, "* trim reference of a nominal sense amplifier", body)
-    for name in ("code", "lsb_v"):
-        if name not in values:
-            raise HaadexError(f"{folder}: the trim search printed no {name}")
-    return int(values["code"]), values["lsb_v"] * 1e3
 
 
 # ----------------------------------------------------------------------------
