@@ -17,7 +17,7 @@ Haadex errors: 200 bits of alternating eight-bit runs from the clocked state
 
 .control
 save v(vin) v(vset) v(d1) v(d2) v(xrx.xcore.v1) v(xrx.xcore.v2) i(vdd)
-+ v(xrx.phi1_b) v(xrx.phi2_b) v(xrx.lat1) v(xrx.lat2) v(xrx.xloop.ctrl)
++ v(xrx.phi1_b) v(xrx.phi2_b) v(xrx.lat1) v(xrx.lat2) v(xrx.xloop.ctrl) v(xrx.xloop.zero)
 
 * A 100 ps ceiling on the time step moved no held step by more than 0.33 mV
 * against 50 ps, and takes 28 % less time. reltol=1e-3 moved them by 1.4 mV.
@@ -33,6 +33,6 @@ end
 set wr_vecnames
 set wr_singlescale
 wrdata errors.txt v(vin) v(vset) v(d1) v(d2) v(xrx.xcore.v1) v(xrx.xcore.v2)
-+ v(xrx.phi1_b) v(xrx.phi2_b) v(xrx.lat1) v(xrx.lat2) v(xrx.xloop.ctrl)
++ v(xrx.phi1_b) v(xrx.phi2_b) v(xrx.lat1) v(xrx.lat2) v(xrx.xloop.ctrl) v(xrx.xloop.zero)
 .endc
 .end

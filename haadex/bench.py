@@ -132,30 +132,39 @@ def start_drift(record):
 
 
 def refine_start(folder, swing_ua, mean, codes, start, slope):
-    """Closed-loop check runs of the first pattern period, each moving the control node's start.
+    """Closed-loop check runs of the first pattern period, each moving the start.
 
     The open-loop probe sees neither the pattern's swing nor the first clock
-    edges' move of the filter, so vin may still drift. The first move takes
-    the excess current from the drift and the open-loop slope, and later moves
-    are secant steps on the drift itself. Only the control node moves, because
-    the bottom plate of Cz returns to its clocked level by itself.
+    edges, which move both plates of Cz until the bottom plate reaches its
+    clocked level, and vin opens a few tens of mV while they do. Each check
+    therefore puts the bottom plate where the last check left it, with the
+    voltage across Cz kept, and moves the control node to stop vin's drift
+    over the period: the first move from the open-loop slope, later moves by
+    secant steps on the drift. vin itself starts higher or lower by the
+    level that it lost before the period began.
     """
     stop = CHECK_PERIOD[1] + 2 * CHECK_WINDOW
+    target = float(start["hold_init"])
     history = []
     for number in range(CHECK_ROUNDS):
         extra = dict(start, run_stop=f"{stop * 1e9:.3f}n")
         record, _ = error_run(Path(folder) / f"check{number}", swing_ua, mean, codes, extra)
-        ctrl = float(start["ctrl_init"])
+        ctrl, zero = float(start["ctrl_init"]), float(start["zero_init"])
         drift = start_drift(record)
-        history.append((ctrl, drift))
+        history.append((ctrl - zero, drift))
         if len(history) > 1 and history[-1][1] != history[-2][1]:
-            (before, drift_before), _ = history[-2:]
-            move = -drift * (ctrl - before) / (drift - drift_before)
+            (across_before, drift_before), _ = history[-2:]
+            move = -drift * (ctrl - zero - across_before) / (drift - drift_before)
         else:
             move = -noise.C_VIN * drift / pat.PERIOD / slope
+        settled_zero = record.mean("xrx.xloop.zero", *CHECK_PERIOD)
+        level = record.mean("vin", *CHECK_PERIOD) - drift / 2
         print(f"* start check {number}: vin drift {drift * 1e3:.2f} mV a period, "
-              f"control start moved {move * 1e3:.3f} mV")
-        start = dict(start, ctrl_init=f"{ctrl + move:.6f}")
+              f"level {(level - target) * 1e3:+.2f} mV, bottom plate {(settled_zero - zero) * 1e3:+.3f} mV, "
+              f"across Cz {move * 1e3:+.3f} mV")
+        start = dict(start, zero_init=f"{settled_zero:.6f}",
+                     ctrl_init=f"{settled_zero + ctrl - zero + move:.6f}",
+                     hold_init=f"{float(start['hold_init']) + target - level:.6f}")
     return start
 
 

@@ -2,7 +2,6 @@
 # common_level.py: input node level and per-bit steps
 # ----------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -55,27 +54,38 @@ def counted_window(pattern=pat.ERRORS):
     return pat.boundary(pattern.first_counted), pat.end_time(pattern.last_counted)
 
 
+def period_groups(pattern=pat.ERRORS):
+    """Counted bits in groups of one pattern period each; a short last group is dropped.
+
+    A group's bits need not be contiguous: the uncounted idle bit inside one
+    is left out, so every group holds one whole run of each level.
+    """
+    size = 2 * pat.RUN
+    indices = pattern.counted_indices
+    return [indices[start:start + size] for start in range(0, len(indices) - size + 1, size)]
+
+
 def measure(record, pattern=pat.ERRORS):
-    """Means of vin over whole pattern periods of the counted window."""
-    start, stop = counted_window(pattern)
-    periods = math.floor((stop - start) / pat.PERIOD + 1e-6)
-    if periods < 1:
-        raise HaadexError("counted window is shorter than one pattern period")
+    """Means of vin over whole pattern periods of the counted bits."""
+    groups = period_groups(pattern)
+    if not groups:
+        raise HaadexError("fewer counted bits than one pattern period")
     record.need("vin", "vset")
+    start, stop = counted_window(pattern)
     record.require(start, stop)
 
-    edges = [start + number * pat.PERIOD for number in range(periods + 1)]
-    means = [record.mean("vin", left, right) for left, right in zip(edges[:-1], edges[1:])]
+    means = [float(np.mean([record.mean("vin", pat.boundary(index), pat.end_time(index)) for index in group]))
+             for group in groups]
     low, high = record.extremes("vin", start, stop)
     return check(CommonLevel(
         mean_v=float(np.mean(means)),
-        vset_v=record.mean("vset", edges[0], edges[-1]),
+        vset_v=record.mean("vset", start, stop),
         first_v=means[0],
         last_v=means[-1],
         vin_min_v=low,
         vin_max_v=high,
-        periods=periods,
-        period_means=tuple(float(mean) for mean in means),
+        periods=len(groups),
+        period_means=tuple(means),
     ))
 
 

@@ -20,9 +20,15 @@ def level_record(vin_of_time, time=None):
 
 
 def triangle(time):
-    """Zero-mean triangle of one pattern period, +1 at the window start."""
-    phase = ((time - START) / pat.PERIOD) % 1.0
-    return np.abs(4 * phase - 2) - 1
+    """The pattern's own triangle, +1 at the window start and flat over the idle bit."""
+    points = pat.pwl_points(pat.ERRORS)
+    fine = np.arange(0.0, 520e-9, 0.01e-9)
+    symbol = np.interp(fine, *zip(*points))
+    integral = np.concatenate(([0.0], np.cumsum((symbol[1:] + symbol[:-1]) / 2 * np.diff(fine))))
+    return np.interp(time, fine, integral) / (pat.RUN // 2 * pat.T_BIT)
+
+
+IDLE_SHIFT = pat.T_BIT      # groups after the idle bit end one bit later
 
 
 # ----------------------------------------------------------------------------
@@ -40,18 +46,22 @@ def test_triangle_mean(offset):
     assert level.periods == 12
     assert level.mean_v == pytest.approx(VSET + offset, abs=1e-5)
     assert level.mean_offset_mv == pytest.approx(abs(offset) * 1e3, abs=0.01)
-    assert level.vin_min_v == pytest.approx(VSET + offset - 0.1, abs=1e-4)
-    assert level.vin_max_v == pytest.approx(VSET + offset + 0.1, abs=1e-4)
+    # The 100 ps photocurrent edges round the peaks by up to 0.31 mV
+    assert level.vin_min_v == pytest.approx(VSET + offset - 0.1, abs=4e-4)
+    assert level.vin_max_v == pytest.approx(VSET + offset + 0.1, abs=4e-4)
 
 
 def test_square_wave_on_an_uneven_grid():
-    # 0.95 V for the first 8 ns of each period, 0.80 V after, sampled densely while high
+    # 0.95 V over the first 4 counted bits of each period, 0.80 V after, sampled densely while high
+    firsts = [index for group in common_level.period_groups() for index in group[:4]]
     coarse = np.arange(0.0, 520e-9, 1e-9)
-    dense = np.concatenate([np.arange(START + n * pat.PERIOD, START + n * pat.PERIOD + 8e-9, 0.05e-9)
-                            for n in range(13)])
-    time = np.unique(np.concatenate((coarse, dense)))
-    phase = ((time - START) / pat.PERIOD) % 1.0
-    level = common_level.measure(level_record(lambda t: np.where(phase < 0.25, 0.95, 0.80), time))
+    dense = np.concatenate([np.arange(pat.boundary(index), pat.end_time(index), 0.05e-9) for index in firsts])
+    time = np.unique(np.concatenate((coarse, dense, [pat.boundary(i) for i in firsts],
+                                     [pat.end_time(i) for i in firsts])))
+    high = np.zeros_like(time, dtype=bool)
+    for index in firsts:
+        high |= (time >= pat.boundary(index)) & (time < pat.end_time(index))
+    level = common_level.measure(level_record(lambda t: np.where(high, 0.95, 0.80), time))
     assert level.mean_v == pytest.approx(0.8375, abs=2e-3)
     assert level.vin_min_v == pytest.approx(0.80)
     assert level.vin_max_v == pytest.approx(0.95)
@@ -62,8 +72,8 @@ def test_first_and_last_period(drift):
     slope = drift / (11 * pat.PERIOD)
     level = common_level.measure(level_record(lambda t: VSET + slope * (t - START) + 0.05 * triangle(t)))
     assert level.first_v == pytest.approx(VSET + slope * pat.PERIOD / 2, abs=1e-5)
-    assert level.last_v == pytest.approx(VSET + slope * 11.5 * pat.PERIOD, abs=1e-5)
-    assert level.last_v - level.first_v == pytest.approx(drift, abs=1e-5)
+    assert level.last_v == pytest.approx(VSET + slope * (11.5 * pat.PERIOD + IDLE_SHIFT), abs=1e-5)
+    assert level.last_v - level.first_v == pytest.approx(drift * (1 + IDLE_SHIFT / (11 * pat.PERIOD)), abs=1e-5)
 
 
 @pytest.mark.parametrize("drift", [12e-3, -12e-3])
@@ -100,7 +110,7 @@ def test_vin_outside_the_window_is_refused(offset):
 
 def test_excursion_before_the_window_is_not_counted():
     record = level_record(lambda t: VSET + 0.1 * triangle(t) + np.where(t < START - 1e-9, 0.3, 0.0))
-    assert common_level.measure(record).vin_max_v == pytest.approx(VSET + 0.1, abs=1e-4)
+    assert common_level.measure(record).vin_max_v == pytest.approx(VSET + 0.1, abs=4e-4)
 
 
 def test_truncated_record_fails():
@@ -116,8 +126,9 @@ def test_missing_vset_fails():
 
 def test_ideal_receiver_level():
     level = common_level.measure(errors_record(offset=0.01))
-    # The inserted idle bit leaves one period 0.22 steps low, 0.6 mV on the mean of 12
-    assert level.mean_offset_mv == pytest.approx(10 - 0.6, abs=0.1)
+    # The inserted idle bit sits at the middle of a run and is left out of its period
+    assert level.mean_offset_mv == pytest.approx(10, abs=0.1)
+    assert level.spread_v < 0.2e-3
     assert level.first_v == pytest.approx(VSET + 0.01, abs=1e-4)
     assert level.last_v == pytest.approx(VSET + 0.01, abs=1e-4)
     half_span = ISWING * 4 * pat.T_BIT / CAPACITOR

@@ -44,7 +44,7 @@ def test_post_on_the_ideal_receiver(folder):
     assert values["errors"] == 0
     assert values["cin_ff"] == pytest.approx(70.0, abs=1.0)
     assert values["last_step_ratio"] == pytest.approx(1.0, abs=0.01)
-    assert values["mean_offset_mv"] == pytest.approx(0.6, abs=0.2)
+    assert values["mean_offset_mv"] == pytest.approx(0.0, abs=0.2)
     assert values["vin_min_v"] == pytest.approx(0.7196, abs=2e-3)
     assert values["vin_max_v"] == pytest.approx(0.9802, abs=2e-3)
 

@@ -59,7 +59,7 @@ def test_errors_figures(errors_folder):
     values = figures(post("errors", errors_folder, vdd="1.2", iswing="8u"))
     assert set(values) == ERRORS_FIGURES
     assert values["errors"] == 0
-    assert values["mean_offset_mv"] == pytest.approx(9.4, abs=0.1)
+    assert values["mean_offset_mv"] == pytest.approx(10.0, abs=0.1)
     assert values["mean_first_v"] == pytest.approx(VSET + 0.01, abs=1e-4)
     assert values["mean_last_v"] == pytest.approx(VSET + 0.01, abs=1e-4)
     assert values["vin_min_v"] == pytest.approx(0.7294, abs=1e-3)
