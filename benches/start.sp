@@ -6,15 +6,8 @@ Haadex start: clocked state of the loop at the mean light
 * pump into the loop filter nor the idle hold node, and a closed loop reacts
 * within a short probe and misleads a secant step. vin is therefore held at
 * its operating point here, and the control voltage at which light and sink
-* balance is found with the control node forced.
-*
-* Only the voltage across Cz holds the loop's state. Its two plates move
-* together within about 10 ns of the first clock edges, as the SC resistor
-* pulls the bottom plate to its clocked level, and the control node follows
-* (about 1.5 mV at typ). A first run with the loop closed gives three
-* window means of the bottom plate, from which haadex.bench extrapolates
-* where it settles, and the start state puts it there at once, with the
-* control node at its balance.
+* balance is found with the control node forced. haadex.bench then checks
+* the start on the first pattern period with the loop closed.
 
 .include benches/parts/receiver.sp
 .include benches/parts/pattern.inc
@@ -36,16 +29,6 @@ echo "zero_op_v = $&zero_op"
 echo "vin_op_v = $&vin_op"
 set ctrl_op = "$&ctrl_op"
 set vin_op = "$&vin_op"
-
-* clocked, loop closed
-save v(xrx.xloop.zero)
-tran 50p 64n
-meas tran zero_a avg v(xrx.xloop.zero) from=16n to=32n
-meas tran zero_b avg v(xrx.xloop.zero) from=32n to=48n
-meas tran zero_c avg v(xrx.xloop.zero) from=48n to=64n
-echo "zero_a_v = $&zero_a"
-echo "zero_b_v = $&zero_b"
-echo "zero_c_v = $&zero_c"
 
 * clocked, vin held, control node forced at the operating point and probe_v higher
 alter vhold dc = $vin_op

@@ -102,21 +102,6 @@ def offset_shift(folder, offset_free=False):
 # Runs
 # ----------------------------------------------------------------------------
 
-SETTLE_RATIO = 0.5          # slowest decay per window that is extrapolated
-
-
-def settled(first, second, third):
-    """Final value of an exponential from three equally spaced window means.
-
-    A decay slower than SETTLE_RATIO a window is a drift, not the settling of
-    the filter's plates, and the last window stands.
-    """
-    early, late = second - first, third - second
-    if early == 0 or not 0 < late / early < SETTLE_RATIO:
-        return third
-    return third + late ** 2 / (early - late)
-
-
 CHECK_PERIOD = (pat.boundary(pat.IDLE_BITS + pat.RUN // 2),
                 pat.boundary(pat.IDLE_BITS + pat.RUN // 2) + pat.PERIOD)
 CHECK_WINDOW = 1e-9         # half width of the vin means at both ends
@@ -173,14 +158,13 @@ def start_state(folder, mean, codes):
     params = {"imean": mean, "iswing": "0"}
     params.update(codes)
     figures = spice.run(folder, START_TITLE, spice.deck_body(START_DECK), params, minutes=10)
-    for name in ("ctrl_start_v", "zero_a_v", "zero_b_v", "zero_c_v", "vin_op_v", "slope_s"):
+    for name in ("ctrl_start_v", "zero_op_v", "vin_op_v", "slope_s"):
         if name not in figures:
             raise HaadexError(f"{folder}: the start probe printed no {name}")
     if figures["slope_s"] >= 0:
         raise HaadexError(f"{folder}: the held current rises with the control voltage "
                           f"({figures['slope_s']:.3g} S), the sink does not respond")
-    zero = settled(figures["zero_a_v"], figures["zero_b_v"], figures["zero_c_v"])
-    return {"ctrl_init": f"{figures['ctrl_start_v']:.6f}", "zero_init": f"{zero:.6f}",
+    return {"ctrl_init": f"{figures['ctrl_start_v']:.6f}", "zero_init": f"{figures['zero_op_v']:.6f}",
             "hold_init": f"{figures['vin_op_v']:.6f}"}, figures["slope_s"]
 
 

@@ -9,17 +9,6 @@ import pytest
 from haadex import bench
 
 
-@pytest.mark.parametrize("final, step, ratio", [(0.2615, 2e-3, 0.3), (0.27, -1e-3, 0.2)])
-def test_settled_exponential(final, step, ratio):
-    means = [final + step * ratio ** number for number in range(3)]
-    assert bench.settled(*means) == pytest.approx(final, abs=1e-9)
-
-
-@pytest.mark.parametrize("means", [(0.2687, 0.2694, 0.2700), (0.2616, 0.2616, 0.2618), (0.26, 0.262, 0.261)])
-def test_drift_keeps_the_last_window(means):
-    assert bench.settled(*means) == means[2]
-
-
 def test_shift_moves_the_amplifiers_apart():
     shift = bench.Shift(balance=3, lsb_mv=0.5, noise_mv=9.0, codes=26)
     params = shift.params()
