@@ -104,7 +104,8 @@ def offset_shift(folder, offset_free=False):
 
 CHECK_PERIOD = (pat.boundary(pat.IDLE_BITS + pat.RUN // 2),
                 pat.boundary(pat.IDLE_BITS + pat.RUN // 2) + pat.PERIOD)
-CHECK_WINDOW = 1e-9         # half width of the vin means at both ends
+CHECK_WINDOW = 2e-9         # half width of the vin means at both ends
+SECANT_RANGE = 3.0          # secant slope trusted within this factor of the open-loop one
 CHECK_ROUNDS = 3
 
 
@@ -137,11 +138,14 @@ def refine_start(folder, swing_ua, mean, codes, start, slope):
         ctrl, zero = float(start["ctrl_init"]), float(start["zero_init"])
         drift = start_drift(record)
         history.append((ctrl - zero, drift))
-        if len(history) > 1 and history[-1][1] != history[-2][1]:
+        model = slope * pat.PERIOD / noise.C_VIN
+        gain = model
+        if len(history) > 1 and history[-1][0] != history[-2][0]:
             (across_before, drift_before), _ = history[-2:]
-            move = -drift * (ctrl - zero - across_before) / (drift - drift_before)
-        else:
-            move = -noise.C_VIN * drift / pat.PERIOD / slope
+            secant = (drift - drift_before) / (ctrl - zero - across_before)
+            if 1 / SECANT_RANGE < secant / model < SECANT_RANGE:
+                gain = secant
+        move = -drift / gain
         settled_zero = record.mean("xrx.xloop.zero", *CHECK_PERIOD)
         level = record.mean("vin", *CHECK_PERIOD) - drift / 2
         print(f"* start check {number}: vin drift {drift * 1e3:.2f} mV a period, "
