@@ -117,6 +117,18 @@ def start_drift(record):
     return last - first
 
 
+def start_move(history, slope):
+    """Move of the voltage across Cz that stops the drift of the last (across, drift) check."""
+    model = slope * pat.PERIOD / noise.C_VIN
+    gain = model
+    if len(history) > 1 and history[-1][0] != history[-2][0]:
+        (across_before, drift_before), (across, drift) = history[-2:]
+        secant = (drift - drift_before) / (across - across_before)
+        if 1 / SECANT_RANGE < secant / model < SECANT_RANGE:
+            gain = secant
+    return -history[-1][1] / gain
+
+
 def refine_start(folder, swing_ua, mean, codes, start, slope):
     """Closed-loop check runs of the first pattern period, each moving the start.
 
@@ -138,14 +150,7 @@ def refine_start(folder, swing_ua, mean, codes, start, slope):
         ctrl, zero = float(start["ctrl_init"]), float(start["zero_init"])
         drift = start_drift(record)
         history.append((ctrl - zero, drift))
-        model = slope * pat.PERIOD / noise.C_VIN
-        gain = model
-        if len(history) > 1 and history[-1][0] != history[-2][0]:
-            (across_before, drift_before), _ = history[-2:]
-            secant = (drift - drift_before) / (ctrl - zero - across_before)
-            if 1 / SECANT_RANGE < secant / model < SECANT_RANGE:
-                gain = secant
-        move = -drift / gain
+        move = start_move(history, slope)
         settled_zero = record.mean("xrx.xloop.zero", *CHECK_PERIOD)
         level = record.mean("vin", *CHECK_PERIOD) - drift / 2
         print(f"* start check {number}: vin drift {drift * 1e3:.2f} mV a period, "
