@@ -316,19 +316,20 @@ def clock_latency():
 
 def typical_run():
     """The receiver at typ on the 6 uA pattern, and a plot of vin and the decisions."""
-    command = ["signoff", "sim", "signoff/rx.toml", "sens", "--corner", "typ"]
+    command = ["signoff", "sim", "signoff/rx.toml", "errors", "--corner", "typ",
+               "--at", "iswing=6u", "--at", "imean=80u"]
 
-    # A failed bench still leaves its 6 uA record, which is plotted; signoff has printed why.
+    # A refused record is still plotted; signoff has printed why.
     subprocess.run(command, cwd=spice.ROOT, check=False)
-    record = (spice.ROOT / "build" / "signoff" / "rx.sim.sens" / "spec" / "sens" / "typ"
-              / "swing_6u" / "errors.txt")
+    record = (spice.ROOT / "build" / "signoff" / "rx.sim.errors" / "spec" / "errors"
+              / "typ_imean_80u_iswing_6u" / "run" / "errors.txt")
     if not record.exists():
         raise HaadexError(f"the typical run wrote no {record}")
     from . import plot
     target = spice.ROOT / "doc" / "plots" / "typ_6u.png"
     plot.decisions(read(record), target, supply=1.2,
-                   title="typ, 6 uA swing, 80 uA mean, trim moved off balance: "
-                         "signoff sim signoff/rx.toml sens --corner typ")
+                   title="typ, 6 uA swing, 80 uA mean, trim codes moved off balance:\n"
+                         "signoff sim signoff/rx.toml errors --corner typ --at iswing=6u --at imean=80u")
     print(f"plot written to {target.relative_to(spice.ROOT)}")
 
 
