@@ -7,6 +7,9 @@ Haadex kick: held step and comparator threshold against level and lat timing
 * 10 ns. The step held for sense amplifier 1 is read at 0.72 and 0.98 V.
 * The threshold is then bisected on the current with lat from phase_gen,
 * and with bench lat sources that repeat its edges on time and 200 ps late.
+* Each hold edge is the time phi_b rises through vin less the sampling
+* PMOS's own |Vth| at the corner, and thresholds are vin steps between
+* the two hold edges.
 
 .include circuit/rx_core.sp
 .include benches/parts/photodiode.sp
@@ -28,6 +31,12 @@ vd1  duty1 0 {vdd}
 ibs  vdd  bias 10u
 xmbs bias bias 0 0 sg13_lv_nmos w=2u l=0.5u
 vhi  hi 0 {vdd}
+
+* hold-edge level, vin less |Vgs| of a replica of the sampling PMOS at
+* 100 nA a square
+brep rs   0 v = v(vin)
+xrep rs   cut cut vdd sg13_lv_pmos w=4u l=0.13u
+irep cut  0 3.1u
 
 * photodiode with a net current from 7 ns on
 * The hold nodes pump charge into vin, so a 1 kohm bench clamp holds vin
@@ -55,7 +64,7 @@ xl2 o2p o2n d2 d2b vdd 0 sr_latch
 .ic v(vin)={start} v(xc.v1)={start} v(xc.v2)={start} v(d1)=0 v(d1b)={vdd} v(d2)=0 v(d2b)={vdd} v(lat1)=0 v(lat2)={vdd}
 
 .control
-save vin clk_p phi1_b phi2_b la1 la2 o1p o1n xc.v1 xc.v2 vdd
+save vin cut clk_p phi1_b phi2_b la1 la2 o1p o1n xc.v1 xc.v2 vdd
 
 * held step at the v1 hold near 10 ns, ramp centred on each level
 let slope = 8u/490f
@@ -67,12 +76,12 @@ foreach lv 0.72 0.98
   reset
   tran 5p 11.5n
   let half = v(vdd)[0]/2
-  meas tran tl when v(la1)=$&half rise=1 td=9.5n
+  set halfv = "$&half"
+  meas tran tl when v(la1)=$halfv rise=1 td=9.5n
   meas tran v1 find v(xc.v1) at=$&tl
   meas tran v2 find v(xc.v2) at=$&tl
-  let vhold = 1.01 - 0.47
-  meas tran th1 when v(phi1_b)=$&vhold rise=1 td=9.5n
-  meas tran th2 when v(phi2_b)=$&vhold rise=1 td=7.5n
+  meas tran th1 when v(phi1_b)=v(cut) rise=1 td=9.5n
+  meas tran th2 when v(phi2_b)=v(cut) rise=1 td=7.5n
   meas tran vin1 find v(vin) at=$&th1
   meas tran vin2 find v(vin) at=$&th2
   let ramp = (vin1 - vin2)*1000
@@ -84,9 +93,9 @@ foreach lv 0.72 0.98
   else
     set step_hi = "$&held"
   end
-  meas tran tck when v(clk_p)=$&half fall=1 td=9.5n
-  meas tran tr1 when v(la1)=$&half rise=1 td=9.5n
-  meas tran tf2 when v(la2)=$&half fall=1 td=9.5n
+  meas tran tck when v(clk_p)=$halfv fall=1 td=9.5n
+  meas tran tr1 when v(la1)=$halfv rise=1 td=9.5n
+  meas tran tf2 when v(la2)=$halfv fall=1 td=9.5n
   let d1 = tr1 - tck
   let d2 = tf2 - tck
   set lat1_at = "$&d1"
@@ -117,13 +126,13 @@ foreach mode 0 1 2
     alterparam inet = $midv
     reset
     tran 5p 11.6n
-    meas tran tl when v(la1)=0.6 rise=1 td=9.5n
+    meas tran tl when v(la1)=$halfv rise=1 td=9.5n
     meas tran v1 find v(xc.v1) at=$&tl
     meas tran v2 find v(xc.v2) at=$&tl
     meas tran op find v(o1p) at=11.55n
     meas tran on find v(o1n) at=11.55n
-    meas tran tc1 when v(phi1_b)=0.54 rise=1 td=9.5n
-    meas tran tc2 when v(phi2_b)=0.54 rise=1 td=7.5n
+    meas tran tc1 when v(phi1_b)=v(cut) rise=1 td=9.5n
+    meas tran tc2 when v(phi2_b)=v(cut) rise=1 td=7.5n
     meas tran vc1 find v(vin) at=$&tc1
     meas tran vc2 find v(vin) at=$&tc2
     let held = (v1 - v2)*1000
@@ -150,17 +159,16 @@ foreach mode 0 1 2
     set in2 = "$inputv"
   end
 end
-let shift = abs($th2 - $th1)
-let own = abs($th1 - $th0)
-let input_shift = abs($in2 - $in1)
-echo "threshold_mv = $th0"
+* The row reads the thresholds as vin steps. The held difference at lat1's
+* rise is printed beside them, but it is taken before the kicks that land
+* on the hold nodes during the decision, so it leaves their effect out.
+let shift = abs($in2 - $in1)
+let own = abs($in1 - $in0)
+let held_shift = abs($th2 - $th1)
+echo "threshold_mv = $in0"
 echo "bench_lat_error_mv = $&own"
 echo "threshold_shift_mv = $&shift"
-
-* The same thresholds as vin steps between the two PMOS cut-offs. v1 is
-* still settling from its hold edge when lat1 rises, so the held reading
-* above moves with the lat delay even where the decision does not.
-echo "threshold_input_mv = $in0"
-echo "threshold_input_shift_mv = $&input_shift"
+echo "threshold_held_mv = $th0"
+echo "threshold_held_shift_mv = $&held_shift"
 .endc
 .end

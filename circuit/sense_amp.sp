@@ -15,16 +15,20 @@ xm1  xp  inp  tail vss sg13_lv_nmos w=4u l=0.4u ng=2       $ 1.6 um2, hold node 
 xm2  xn  inn  tail vss sg13_lv_nmos w=4u l=0.4u ng=2       $ matched to xm1
 
 * tail: clock switch over the bias device
-xm0  tail lat  foot vss sg13_lv_nmos w=12u l=0.13u ng=4    $ switch, 30 mV at 480 uA leaves the bias unit its headroom
-xmb  foot bias vss  vss sg13_lv_nmos w=2u l=0.5u m=48      $ 48 bias units, 480 uA
+* 64 units end the decision before phi2_b starts to fall even when lat
+* comes 200 ps late at typ. 48 units left a 1.6 mV threshold shift on vin.
+xm0  tail lat  foot vss sg13_lv_nmos w=12u l=0.13u ng=4    $ switch, 40 mV at 640 uA
+xmb  foot bias vss  vss sg13_lv_nmos w=2u l=0.5u m=64      $ 64 bias units, 640 uA
 
 * latch pairs
-* The latch pairs add 1.9 mV of offset sigma against 4.8 mV from the input
-* pair, so the pair carries about 86 % of the variance.
-xm3  outp outn xp vss sg13_lv_nmos w=3u l=0.4u ng=2        $ 1.2 um2
-xm4  outn outp xn vss sg13_lv_nmos w=3u l=0.4u ng=2        $ matched to xm3
-xm5  outp outn vdd vdd sg13_lv_pmos w=2u l=0.25u ng=2      $ 0.5 um2
-xm6  outn outp vdd vdd sg13_lv_pmos w=2u l=0.25u ng=2      $ matched to xm5
+* They add 2.7 mV of offset sigma against 4.9 mV from the input pair, so
+* the pair carries 77 % of the variance. Longer latch devices (3u x 0.4u,
+* 2u x 0.25u) cut their share but regenerated slower, and the late-lat
+* threshold shift on vin grew from 1.6 to 3.9 mV.
+xm3  outp outn xp vss sg13_lv_nmos w=2.5u l=0.25u ng=2     $ 0.63 um2, latch share under 25 % of variance
+xm4  outn outp xn vss sg13_lv_nmos w=2.5u l=0.25u ng=2     $ matched to xm3
+xm5  outp outn vdd vdd sg13_lv_pmos w=2u l=0.2u ng=2       $ 0.4 um2
+xm6  outn outp vdd vdd sg13_lv_pmos w=2u l=0.2u ng=2       $ matched to xm5
 
 * reset of outputs, internal nodes and tail
 * The tail is lifted to vdd in reset, so the input pair is off and its gates
