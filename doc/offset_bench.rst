@@ -80,3 +80,11 @@ CPU seconds, 30 samples              486       252
 
 Every sample kept its code, and every residue moved by at most one
 bisection step (0.078 mV).
+
+4 Cost
+======
+
+The four corners of 30 samples took 205, 243, 279 and 282 CPU seconds
+(typ, slow, slow_cold, fast), 1009 s in all, in
+`signoff sim signoff/rx.toml offset --corner CORNER -j 3` on commit
+79632ba, with one kick run beside them. The plan's budget is 1100 s.
