@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/rx.toml
 
-.PHONY: all build test pytest signoff typ-run pattern lock clean
+.PHONY: all build test pytest signoff typ-run pattern layout lock clean
 
 all: test
 
@@ -29,6 +29,10 @@ test: pytest signoff
 # the receiver at typical on the 6 uA pattern, with a plot of vin and the decisions
 typ-run:
 	$(PYTHON) -m haadex.bench typ-run
+
+# drawn core cells: GDS under build/layout, pictures in doc/plots
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

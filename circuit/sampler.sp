@@ -14,16 +14,18 @@
 xp1 vin phi1_b v1 vdd sg13_lv_pmos w=4u l=0.13u      $ R_on 4.1 kohm at ss, 1.08 V, -40 C, 0.69 V
 xn1 vin phi1   v1 vss sg13_lv_nmos w=0.15u l=0.13u   $ minimum, keeps its channel charge small
 xb1 v1  phi1   cap_cmim w=1.15u l=1.15u              $ smallest MIM, nulls the PMOS feedthrough
-xc1 v1  vss    cap_cmim w=2.6u l=2.6u                $ 10 fF, node within 45 fF with both gates
+xc1a v1 vss    cap_cmim w=1.3u l=1.3u                $ 10 fF in four units, node within 45 fF with both gates
+xc1b v1 vss    cap_cmim w=1.3u l=1.3u                $ interleaved with xc2 in the layout
+xc1c v1 vss    cap_cmim w=1.3u l=1.3u
+xc1d v1 vss    cap_cmim w=1.3u l=1.3u
 
 * hold node 2
 xp2 vin phi2_b v2 vdd sg13_lv_pmos w=4u l=0.13u      $ as xp1
 xn2 vin phi2   v2 vss sg13_lv_nmos w=0.15u l=0.13u   $ as xn1
 xb2 v2  phi2   cap_cmim w=1.15u l=1.15u              $ as xb1
-xc2 v2  vss    cap_cmim w=2.6u l=2.6u                $ as xc1
-
-* wire loads
-xcw1 v1 vss cparasitic c=1f
-xcw2 v2 vss cparasitic c=1f
+xc2a v2 vss    cap_cmim w=1.3u l=1.3u                $ as xc1a
+xc2b v2 vss    cap_cmim w=1.3u l=1.3u
+xc2c v2 vss    cap_cmim w=1.3u l=1.3u
+xc2d v2 vss    cap_cmim w=1.3u l=1.3u
 
 .ends sampler
