@@ -16,6 +16,27 @@ SAMPLER = {
     "hold_unit": 1.3,                # four units a hold node
 }
 
+SENSE_AMP = {
+    "input":      (5.0, 0.3,  2),    # w, l, fingers a side, ABBA
+    "latch_n":    (2.5, 0.25, 2),
+    "latch_p":    (2.0, 0.2,  2),
+    "switch":     (8.0, 0.13, 4),
+    "bias":       (2.0, 0.5,  48),   # unit w, l, units
+    "reset_out":  (1.0, 0.13, 1),
+    "reset_int":  (2.0, 0.13, 1),
+    "reset_tail": (2.0, 0.13, 2),
+}
+
+TRIM_BANK = [
+    # coupling w, l   divider w, l   switch w
+    ((1.14, 1.14),    (4.2, 4.2),    0.15),
+    ((1.14, 1.14),    (2.85, 2.85),  0.15),
+    ((1.14, 1.14),    (1.75, 1.75),  0.15),
+    ((1.14, 2.28),    (1.75, 3.5),   0.3),
+    ((2.28, 2.28),    (3.4, 3.4),    0.6),
+    ((2.28, 4.56),    (3.4, 6.8),    1.2),
+]
+
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 PLOTS = os.environ.get("LAYOUT_PLOTS", "doc/plots")
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
@@ -39,6 +60,7 @@ MIM_M5 = 0.6         # Metal5 around a MIM
 CUT = 0.19           # Via1 to Via4
 PAD = 0.39           # metal pad on a via, keeps Mn.d area
 WIRE = 0.3           # default wire width
+ON_BAR = (0.36, 0.26)  # Metal1 pad of a via on a source or drain bar
 
 
 class Cell:
@@ -60,11 +82,14 @@ class Cell:
             h = width / 2
             self.box(metal, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
 
-    def via(self, x, y, lo, hi):
+    def via(self, x, y, lo, hi, m1=(0.31, 0.31)):
         for level in range(lo, hi):
             self.sq(VIA[level], x, y, CUT)
         for level in range(lo, hi + 1):
-            self.sq(METAL[level], x, y, PAD if level > 1 else 0.31)
+            if level == 1:
+                self.box("m1", x - m1[0] / 2, y - m1[1] / 2, x + m1[0] / 2, y + m1[1] / 2)
+            else:
+                self.sq(METAL[level], x, y, PAD)
 
     def pcon(self, x, y):
         # poly contact with its Metal1 pad
@@ -115,17 +140,18 @@ class Cell:
 # ============================================================================
 
 class Mos:
-    # PCell with its source bar below, drain bar above and gate bar under the
-    # source bar, all in the wrapper's own frame
+    # PCell with its source bar below, drain bar above and the gate bar on
+    # the source side ("s") or the drain side ("d"), in the wrapper's frame
     cache = {}
 
-    def __init__(self, ly, kind, w, l, ng):
-        key = (id(ly), kind, w, l, ng)
+    def __init__(self, ly, kind, w, l, ng, gate="s", pad=None, dummy=False):
+        key = (id(ly), kind, w, l, ng, gate, pad, dummy)
         if key in Mos.cache:
             self.__dict__ = Mos.cache[key].__dict__
             return
         pc = ly.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
-        self.cell = ly.create_cell(f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p"))
+        name = f"{kind}_w{w:g}_l{l:g}_ng{ng}_{gate}" + ("_dummy" if dummy else "")
+        self.cell = ly.create_cell(name.replace(".", "p"))
         self.cell.insert(pya.DCellInstArray(pc.cell_index(), pya.DTrans()))
         m1 = ly.layer(*L["m1"])
         poly = ly.layer(*L["poly"])
@@ -138,22 +164,37 @@ class Mos:
         yb, yt = act.bottom, act.top
         shapes = lambda name: self.cell.shapes(ly.layer(*L[name]))
 
-        def bar(group, y1, y2, layer, ext):
+        def bar(group, y1, y2, layer, ext, span=None):
             x1 = min(s[0] for s in group)
             x2 = max(s[1] for s in group)
             if x2 - x1 < 0.6:
                 x1, x2 = (x1 + x2) / 2 - 0.3, (x1 + x2) / 2 + 0.3
+            if span is not None:
+                x1, x2 = min(x1, span - 0.15), max(x2, span + 0.15)
             shapes(layer).insert(pya.DBox(x1, y1, x2, y2))
             for s in group:
                 shapes(layer).insert(pya.DBox(s[0], min(ext(s), y1), s[1], max(ext(s), y2)))
             return pya.DBox(x1, y1, x2, y2)
 
-        self.s = bar(strips[0::2], yb - 0.50, yb - 0.24, "m1", lambda s: s[2])
-        self.d = bar(strips[1::2], yt + 0.24, yt + 0.50, "m1", lambda s: s[3])
-        self.gbar = bar(gates, yb - 1.03, yb - 0.73, "poly", lambda s: s[2])
-        self.g = pya.DPoint(self.gbar.center().x, yb - 0.88)
-        shapes("cont").insert(pya.DBox(self.g.x - 0.08, self.g.y - 0.08, self.g.x + 0.08, self.g.y + 0.08))
-        shapes("m1").insert(pya.DBox(self.g.x - 0.155, self.g.y - 0.155, self.g.x + 0.155, self.g.y + 0.155))
+        strap = act.left - 0.5 if dummy else None
+        self.s = bar(strips[0::2], yb - 0.50, yb - 0.24, "m1", lambda s: s[2], strap)
+        self.d = bar(strips[1::2], yt + 0.24, yt + 0.50, "m1", lambda s: s[3], strap)
+        if gate == "s":
+            gy1, gy2 = yb - 1.03, yb - 0.73
+            ext = lambda s: s[2]
+        else:
+            gy1, gy2 = yt + 0.73, yt + 1.03
+            ext = lambda s: s[3]
+        if dummy:
+            pad = strap
+        self.gbar = bar(gates, gy1, gy2, "poly", ext, pad)
+        gx = self.gbar.center().x if pad is None else pad
+        self.g = pya.DPoint(gx, (gy1 + gy2) / 2)
+        shapes("cont").insert(pya.DBox(gx - 0.08, self.g.y - 0.08, gx + 0.08, self.g.y + 0.08))
+        shapes("m1").insert(pya.DBox(gx - 0.155, self.g.y - 0.155, gx + 0.155, self.g.y + 0.155))
+        if dummy:
+            # every terminal on one net, so LVS drops the device
+            shapes("m1").insert(pya.DBox(strap - 0.15, min(gy1, yb - 0.5), strap + 0.15, max(gy2, yt + 0.5)))
         self.act = act
         self.strips = strips
         Mos.cache[key] = self
@@ -318,6 +359,333 @@ def sampler(ly):
 
 
 # ============================================================================
+# Sense amplifier
+# ============================================================================
+
+def cross(c, ya, yb, e1=0.9, e2=0.3):
+    # net P runs left at ya and right at yb, net Q left at yb and right at
+    # ya; P changes sides on Metal3 and Q on Metal2 along the mirror image
+    # of P's path, so both nets carry the same length
+    c.via(-e1, ya, 2, 3)
+    c.wire("m3", [(-e1, ya), (e2, ya), (e2, yb)])
+    c.via(e2, yb, 2, 3)
+    c.wire("m2", [(-e2, yb), (-e2, ya), (e1, ya)])
+
+
+def sense_amp(ly):
+    c = Cell(ly, "sense_amp")
+    col = 2.0
+    columns = [("inner", 1.25), ("outer", 1.25 + col), ("dummy", 1.25 + 2 * col)]
+    sides = (("L", -1), ("R", 1))
+    x_edge, x_out, x_int, x_lat = 6.4, 6.9, 7.6, 8.3
+    vias = {}
+
+    def put(dev, xc, yb, mirror=False, flip=False):
+        a = dev.act
+        x = xc + a.center().x if mirror else xc - a.center().x
+        y = yb + a.top if flip else yb - a.bottom
+        return dev.at(c.place(dev.cell, x, y, mirror_x=mirror, mirror_y=flip))
+
+    def stub(x, y_from, y_to, level=2):
+        # stubs from the rows above and below share one via on the bus
+        c.wire("m1", [(x, y_from), (x, y_to)], 0.16)
+        near = [v for v in vias.get(y_to, []) if abs(v - x) < 0.4]
+        if near:
+            c.wire("m1", [(x, y_to), (near[0], y_to)], 0.16)
+            return
+        vias.setdefault(y_to, []).append(x)
+        c.via(x, y_to, 1, level)
+
+    def pair_row(dev, dummy, y, flip, nets, bus_y, ends, shift=0.0):
+        # ABBA with end dummies; nets(role) maps terminals to nets and
+        # bus_y[side][net] gives each net's bus on that side
+        placed = []
+        for side, sign in sides:
+            for role, x in columns:
+                x = x * sign + shift * sign
+                if role == "dummy":
+                    placed.append(("dummy", sign, put(dummy, x, y, mirror=sign > 0, flip=flip)))
+                    continue
+                p = put(dev, x, y, mirror=sign > 0, flip=flip)
+                placed.append((role, sign, p))
+                for term, net in nets(role).items():
+                    if term == "g":
+                        px, py = p["g"].x, p["g"].y
+                    else:
+                        px, py = p[term].center().x, p[term].center().y
+                    stub(px, py, bus_y[side][net])
+                    ends.setdefault((side, net), []).append(px)
+        return placed
+
+    def buses(bus_y, ends, ya, yb, extra={}):
+        # Metal2 on each side up to the crossing at the centre line; both
+        # sides of one track run equally far out, so each net of the pair
+        # gets one long and one short run
+        reach = {}
+        for (side, net), xs in ends.items():
+            y = bus_y[side][net]
+            if y in (ya, yb):
+                xs = xs + extra.get((side, net), [])
+                reach[y] = max([reach.get(y, 0.0)] + [abs(x) for x in xs])
+        for (side, net), xs in ends.items():
+            y = bus_y[side][net]
+            if y not in (ya, yb):
+                continue
+            inner = 0.9 if y == ya else 0.3
+            sign = -1 if side == "L" else 1
+            c.wire("m2", [(sign * inner, y), (sign * reach[y], y)])
+        cross(c, ya, yb)
+
+    own = lambda role, a, b: a if role == "outer" else b
+
+    # ---- input pair, sources on one bar -----------------------------------
+    iw, il, inf = SENSE_AMP["input"]
+    y_c = 0.0
+    pair = Mos(ly, "nmos", iw / inf, il, 1, gate="s")
+    pair_dummy = Mos(ly, "nmos", iw / inf, il, 1, gate="s", dummy=True)
+    g1, g2 = y_c - 1.55, y_c - 2.55
+    d1, d2 = y_c + iw / inf + 0.9, y_c + iw / inf + 1.9
+    row_y = {"L": {"inp": g1, "inn": g2, "xp": d1, "xn": d2},
+             "R": {"inn": g1, "inp": g2, "xn": d1, "xp": d2}}
+    ends = {}
+    placed = pair_row(pair, pair_dummy, y_c, False,
+                      lambda r: {"g": own(r, "inp", "inn"), "d": own(r, "xp", "xn")}, row_y, ends)
+    dummies = [p["s"] for role, sign, p in placed if role == "dummy"]
+    c.box("m1", dummies[0].left, y_c - 0.5, dummies[1].right, y_c - 0.24)
+    buses(row_y, ends, g1, g2)
+    c.label(2, "inp", -3.0, g1)
+    c.label(2, "inn", 0.6, g1)
+    y_tail_bar = y_c - 0.37
+
+
+    # ---- latch NMOS, sources on the internal-node buses --------------------
+    nw, nl, nnf = SENSE_AMP["latch_n"]
+    latch_n = Mos(ly, "nmos", nw / nnf, nl, 1, gate="d", pad=-0.3)
+    latch_n_dummy = Mos(ly, "nmos", nw / nnf, nl, 1, gate="d", dummy=True)
+    y_d = d2 + 0.95
+    o1, o2 = y_d + nw / nnf + 1.6, y_d + nw / nnf + 2.6
+    row_y["L"].update({"outp": o1, "outn": o2})
+    row_y["R"].update({"outn": o1, "outp": o2})
+    placed = pair_row(latch_n, latch_n_dummy, y_d, False,
+                      lambda r: {"s": own(r, "xp", "xn"), "d": own(r, "outp", "outn"),
+                                 "g": own(r, "outn", "outp")}, row_y, ends)
+    vss_rails = []
+    for role, sign, p in placed:
+        if role == "dummy":
+            x = p["g"].x
+            yv = p["act"].center().y
+            c.via(x, yv, 1, 3)
+            vss_rails.append((x, yv))
+
+    # ---- latch PMOS, flipped so drains and gates face the output buses -----
+    pw, pl, pnf = SENSE_AMP["latch_p"]
+    latch_p = Mos(ly, "pmos", pw / pnf, pl, 1, gate="d", pad=-0.3)
+    latch_p_dummy = Mos(ly, "pmos", pw / pnf, pl, 1, gate="d", dummy=True)
+    y_e = o2 + 1.5
+    placed = pair_row(latch_p, latch_p_dummy, y_e, True,
+                      lambda r: {"d": own(r, "outp", "outn"), "g": own(r, "outn", "outp")}, row_y, ends)
+    buses(row_y, ends, d1, d2, {("L", "xp"): [-x_int], ("R", "xn"): [x_int]})
+    buses(row_y, ends, o1, o2, {("L", "outp"): [-x_out], ("R", "outn"): [x_out]})
+    y_vdd = y_e + pw / pnf + 0.37
+    c.box("m1", -x_edge - 0.15, y_vdd - 0.13, x_edge + 0.15, y_vdd + 0.13)
+
+    # ---- reset PMOS, sources on the shared vdd bar -------------------------
+    y_f = y_vdd + 0.37
+    ow, ol, onf = SENSE_AMP["reset_out"]
+    rw, rl, rnf = SENSE_AMP["reset_int"]
+    tw, tl, tnf = SENSE_AMP["reset_tail"]
+    reset_out = Mos(ly, "pmos", ow, ol, onf, gate="d")
+    reset_int = Mos(ly, "pmos", rw, rl, rnf, gate="d")
+    reset_tail = Mos(ly, "pmos", tw, tl, tnf, gate="d")
+    y_lat = y_f + max(ow, rw, tw) / max(1, 1) + 1.5
+    lat_pads = []
+    for side, sign in sides:
+        p = put(reset_int, sign * 5.0, y_f, mirror=sign > 0)
+        xd, yd = p["d"].center().x, p["d"].center().y
+        c.via(xd, yd, 1, 2, ON_BAR)
+        c.wire("m2", [(xd, yd), (sign * x_int, yd)])
+        c.via(sign * x_int, yd, 2, 3)
+        c.wire("m3", [(sign * x_int, yd), (sign * x_int, d1 if sign < 0 else d1)])
+        lat_pads.append(p["g"])
+        p = put(reset_out, sign * 3.0, y_f, mirror=sign > 0)
+        xd, yd = p["d"].center().x, p["d"].center().y
+        c.via(xd, yd, 1, 3, ON_BAR)
+        c.wire("m3", [(xd, yd), (sign * x_out, yd), (sign * x_out, o1)])
+        lat_pads.append(p["g"])
+    p = put(reset_tail, 0.0, y_f)
+    lat_pads.append(p["g"])
+    y_tail_top = p["d"].center().y
+    c.via(0.0, y_tail_top, 1, 4, ON_BAR)
+    for g in lat_pads:
+        c.wire("m1", [(g.x, g.y), (g.x, y_lat)], 0.16)
+        c.via(g.x, y_lat, 1, 4)
+    c.wire("m4", [(-x_lat, y_lat), (x_lat, y_lat)])
+    c.label(4, "lat", 0.0, y_lat)
+    for sign in (-1, 1):
+        c.via(sign * x_int, d1, 2, 3)
+        c.via(sign * x_out, o1, 2, 3)
+    c.label(3, "outp", -x_out, o1 + 1.0)
+    c.label(3, "outn", x_out, o1 + 1.0)
+
+    # ---- wells and supply ---------------------------------------------------
+    c.box("psd", -x_edge + 0.3, y_e - 0.3, x_edge - 0.3, y_f + max(ow, rw, tw) + 0.3)
+    y_ntap = y_lat + 0.6
+    c.ntap(-x_edge, x_edge, y_ntap)
+    c.box("nwell", -x_edge - 0.4, y_e - 0.31, x_edge + 0.4, y_ntap + 0.61)
+    for sign in (-1, 1):
+        c.wire("m1", [(sign * x_edge, y_vdd), (sign * x_edge, y_ntap + 0.15)])
+    c.label(1, "vdd", 0.0, y_ntap + 0.15)
+
+    # ---- tail switch -------------------------------------------------------
+    sw, sl, snf = SENSE_AMP["switch"]
+    switch = Mos(ly, "nmos", sw, sl, snf, gate="s")
+    y_b = g2 - 0.15 - 0.21 - 0.195 - 0.5 - sw / snf
+    p = put(switch, 0.0, y_b)
+    y_tail_low = p["d"].center().y
+    # tail in two tracks clear of the bus crossings on the centre line
+    c.via(0.0, y_tail_low, 1, 4, ON_BAR)
+    c.wire("m4", [(-1.5, y_tail_low), (1.5, y_tail_low)])
+    c.wire("m4", [(-1.5, y_tail_top), (1.5, y_tail_top)])
+    for x in (-1.5, 1.5):
+        c.via(x, y_tail_bar, 1, 4, ON_BAR)
+        c.wire("m4", [(x, y_tail_low), (x, y_tail_top)])
+    foot_bar = p["s"]
+    y_lat_low = y_b - 1.55
+    c.wire("m1", [(p["g"].x, p["g"].y), (p["g"].x, y_lat_low)], 0.16)
+    c.via(p["g"].x, y_lat_low, 1, 4)
+    c.wire("m4", [(-x_lat, y_lat_low), (x_lat, y_lat_low)])
+    for sign in (-1, 1):
+        c.via(sign * x_lat, y_lat, 4, 4)
+        c.wire("m4", [(sign * x_lat, y_lat_low), (sign * x_lat, y_lat)])
+
+    # ---- bias device, four rows under the switch ----------------------------
+    bw, bl, units = SENSE_AMP["bias"]
+    rows_n = 4
+    bias = Mos(ly, "nmos", bw * units / rows_n, bl, units // rows_n, gate="d")
+    y_bias = y_b - 2.15
+    y_row = y_bias - 0.6 - 0.88 - bw
+    rows = []
+    for i in range(rows_n):
+        rows.insert(0, put(bias, 0.0, y_row))
+        y_row -= bw + 1.75
+    for p in rows:
+        c.via(p["g"].x, p["g"].y, 1, 3)
+    c.wire("m3", [(0.0, rows[0]["g"].y), (0.0, y_bias)])
+    c.via(0.0, y_bias, 2, 3)
+    c.wire("m1", [(0.0, rows[-1]["g"].y), (0.0, y_bias)], 0.16)
+    c.via(0.0, y_bias, 1, 2)
+    half_bias = rows[0]["act"].width() / 2 + 0.5
+    c.wire("m2", [(-half_bias, y_bias), (half_bias, y_bias)])
+    c.label(2, "bias", -3.0, y_bias)
+
+    # foot: switch source onto every bias row
+    for x in (-1.02, 1.02):
+        c.wire("m1", [(x, foot_bar.center().y), (x, rows[-1]["d"].center().y)], 0.3)
+    for x in (-3.0, 3.0):
+        for p in rows:
+            c.via(x, p["d"].center().y, 1, 3, ON_BAR)
+        c.wire("m3", [(x, rows[0]["d"].center().y), (x, rows[-1]["d"].center().y)])
+
+    # vss: tap row under the first bias row, the other rows' sources at the ends
+    y_ptap = rows[0]["act"].bottom - 1.1
+    c.ptap(-x_lat - 15.0, x_lat + 15.0, y_ptap)
+    c.box("m1", -half_bias, y_ptap + 0.15, half_bias, rows[0]["s"].center().y)
+    for sign in (-1, 1):
+        c.wire("m1", [(sign * half_bias, y_ptap + 0.15), (sign * half_bias, rows[-1]["s"].center().y)])
+        for p in rows[1:]:
+            c.box("m1", sign * half_bias, p["s"].bottom, 0.0, p["s"].top)
+    for x, yv in vss_rails:
+        c.wire("m3", [(x, yv), (x, y_ptap + 0.15)])
+        c.via(x, y_ptap + 0.15, 1, 3)
+    c.label(1, "vss", 0.0, y_ptap + 0.15)
+
+    # ---- trim banks, the left one mirrored --------------------------------
+    for sign, node, pins in ((-1, "xp", "ta"), (1, "xn", "tb")):
+        y_node = trim_bank(c, ly, sign, x_lat + 1.0, y_ptap, sign * x_int, node, pins)
+        c.wire("m3", [(sign * x_int, d1), (sign * x_int, y_node)])
+    return c
+
+
+def trim_bank(c, ly, sign, x0, y_ptap, x_node, node, pins):
+    # u runs outward from the core: switches, coupling column under the
+    # node spine, then the dividers on the vss sheet
+    fx = lambda u: sign * (x0 + u)
+    wc_max = max(b[0][0] for b in TRIM_BANK)
+    wd_max = max(b[1][0] for b in TRIM_BANK)
+    u_c = 3.5
+    u_s = u_c - 1.1
+    u_tv = u_c + wc_max + 0.1 + TM1_W + 0.63
+    u_d = u_tv + 1.21
+    u_end = u_d + wd_max + MIM_M5
+
+    def box(layer, u1, y1, u2, y2):
+        c.box(layer, fx(u1), y1, fx(u2), y2)
+
+    def cap(w, l, u, y):
+        cell = mim(ly, w, l)
+        if sign < 0:
+            c.place(cell, fx(u), y, mirror_x=True)
+        else:
+            c.place(cell, fx(u), y)
+
+    y0 = y_ptap + 3.0
+    y = y0
+    tops = []
+    for bit, ((wc, lc), (wd, ld), ws) in enumerate(TRIM_BANK):
+        y_tv = y + 0.6
+
+        # coupling MIM on its own bottom plate, the middle node
+        u_axis = u_c + wc_max / 2
+        cap(wc, lc, u_axis - wc / 2, y)
+        half = max(TM1_W, wc + 0.2) / 2
+        box("tm1", u_axis - half, y - 0.1, u_axis + half, y + lc + 0.1)
+        box("m5", u_c - 1.4, y - MIM_M5, u_tv + 0.31, max(y + lc, y_tv + 0.31) + MIM_M5)
+        c.sq("tv1", fx(u_tv), y_tv, 0.42)
+
+        # divider MIM on the vss sheet, top plate out to the middle node
+        cap(wd, ld, u_d, y)
+        box("tm1", u_tv - 0.63, y_tv - TM1_W / 2, u_d + wd + 0.1, max(y + ld + 0.1, y_tv + TM1_W / 2))
+
+        # switch: drain up to the middle node, source to the tap strip
+        switch = Mos(ly, "nmos", ws, 0.13, 1, gate="s")
+        ys = y_tv - ws - 0.37
+        a = switch.act
+        t = c.place(switch.cell, fx(1.2) + (a.center().x if sign < 0 else -a.center().x),
+                    ys - a.bottom, mirror_x=sign < 0)
+        p = switch.at(t)
+        c.via(fx(u_s), y_tv, 1, 5)
+        c.wire("m1", [(p["d"].center().x, y_tv), (fx(u_s), y_tv)], 0.26)
+        c.wire("m1", [(p["s"].center().x, p["s"].center().y), (fx(-0.15), p["s"].center().y)], 0.26)
+        g = p["g"]
+        c.via(g.x, g.y, 1, 2)
+        c.wire("m2", [(g.x, g.y), (fx(-0.9), g.y)])
+        c.label(2, f"{pins}{bit}", fx(-0.7), g.y)
+        tops.append(y + max(lc, ld))
+        y += max(lc, ld, 1.42) + 2.0
+
+    # node spine over the coupling column, tapped above the last bit
+    y_top = tops[-1]
+    y_nt = y0 + sum(max(b[0][1], b[1][1], 1.42) + 2.0 for b in TRIM_BANK[:-1]) + TRIM_BANK[-1][0][1] + 1.3
+    box("tm1", u_axis - TM1_W / 2, y0 - 0.1, u_axis + TM1_W / 2, y_nt + 0.82)
+    u_nt = u_axis
+    c.sq("tv1", fx(u_nt), y_nt, 0.42)
+    c.via(fx(u_nt), y_nt, 3, 5)
+    c.sq("m5", fx(u_nt), y_nt, 0.62)
+    c.wire("m3", [(fx(u_nt), y_nt), (x_node, y_nt)])
+    c.via(x_node, y_nt, 3, 3)
+
+    # vss: sheet under the dividers, tap strip beside the switches
+    box("m5", u_d - MIM_M5, y_ptap + 0.15, u_end, y_top + MIM_M5)
+    c.via(fx(u_d + 0.5), y_ptap + 0.15, 1, 5)
+    box("activ", -0.3, y_ptap, 0.0, y_top)
+    box("psd", -0.4, y_ptap - 0.1, 0.1, y_top + 0.1)
+    box("m1", -0.3, y_ptap, 0.0, y_top)
+    for yc in [y_ptap + 0.6 + 0.34 * i for i in range(int((y_top - y_ptap - 0.7) / 0.34))]:
+        c.sq("cont", fx(-0.15), yc, 0.16)
+    return y_nt
+
+
+# ============================================================================
 # Output
 # ============================================================================
 
@@ -340,3 +708,4 @@ def new_layout():
 
 
 write(sampler(new_layout()))
+write(sense_amp(new_layout()))
