@@ -1,0 +1,229 @@
+==========================
+Haadex drawn core cells
+==========================
+
+1 Design
+========
+
+The sampler and the sense amplifier with both of its trim banks are drawn
+by one KLayout script, ``layout/core.py``, from the kit's PCells (library
+SG13_dev: ``nmos``, ``pmos`` and ``cmim``). Wires, vias, taps and port labels
+are placed by coordinates. The device sizes sit in three tables at the top
+of the script (``SAMPLER``, ``SENSE_AMP`` and ``TRIM_BANK``), so a size
+change in the schematics is a one-line edit there. The script writes
+``build/layout/sampler.gds`` and ``build/layout/sense_amp.gds`` and a picture
+of each cell into ``doc/plots``, and it runs in about 4 s with
+
+    make layout
+
+Both cells are signed off by configurations of kind analog of their own
+(``signoff/sampler.toml`` and ``signoff/sense_amp.toml``) with the receiver's
+typ, slow and fast corners. ``signoff/rx.toml`` gives both cells their
+``layout`` key, so every bench of the receiver simulates the extracted
+netlists (Magic, capacitance only).
+
+2 Sampler
+=========
+
+The two hold nodes are interleaved in one MIM array of 1.3 x 1.3 um units,
+four units a node. The array has nine columns: the hold columns
+v1, v2, v1, v2 alternate with dummy columns, and a dummy row lies above and
+below. The dummy columns are tied to vss on TopMetal1 and shield the hold
+columns from each other. The bottom plate is one vss sheet on Metal5. Each
+hold column is tapped through a hole in that sheet between its two units
+and runs down on Metal4 under the sheet.
+
+The two transmission gates are mirror images about the cell's centre line,
+each with its 1.15 x 1.15 um feedthrough MIM on its outer side. vin runs
+on Metal3, the four phases on Metal2 and the hold nodes on Metal4, with one
+short Metal3 jumper each where v1 and v2 join their two columns.
+
+3 Sense amplifier
+=================
+
+The transistors form six rows about a vertical mirror axis, from the bottom:
+the bias device in four rows of 12 units, the tail switch, the input pair,
+the NMOS latch pair, the PMOS latch pair and the reset devices. The input
+pair and both latch pairs are split into two fingers a side and placed as
+ABBA with a dummy at each end. Input-pair dummies are tied to the tail, NMOS
+latch dummies to vss and PMOS latch dummies to vdd, with every terminal on
+the one net, so LVS drops them.
+
+Each pair's nets run on two Metal2 tracks between the rows. A net takes the
+near track on one side of the axis and the far track on the other, and the
+two nets change tracks at the axis along mirror-image paths. Both sides of
+a track reach equally far out. Drain and source stubs of the rows above
+and below share one via on a track.
+
+The trim banks lie left (``xp``, ``ta0`` to ``ta5``) and right (``xn``,
+``tb0`` to ``tb5``) of the transistors and mirror each other about the axis.
+Each bit stacks its coupling MIM under the node spine on TopMetal1, its
+divider MIM on the vss sheet further out, and its switch next to a vertical
+substrate tap. The divider's top plate reaches the coupling MIM's bottom plate
+through one TopVia1.
+
+The inputs run on Metal2 with one Metal3 jumper, lat runs on Metal4 only
+(top and bottom buses and two edge tracks), and lat never runs next to an
+input track. The tail runs on two Metal4 tracks clear of the crossings.
+
+4 Ports
+=======
+
+Every port is labelled on metal in the top cell, with the subcircuit's port
+name. The labels are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 12
+
+   * - Cell
+     - Ports
+     - Metal
+   * - sampler
+     - vin
+     - Metal3
+   * - sampler
+     - phi1, phi1_b, phi2, phi2_b
+     - Metal2
+   * - sampler
+     - v1, v2
+     - Metal4
+   * - sampler, sense_amp
+     - vdd, vss
+     - Metal1
+   * - sense_amp
+     - inp, inn, bias, ta0 to ta5, tb0 to tb5
+     - Metal2
+   * - sense_amp
+     - outp, outn
+     - Metal3
+   * - sense_amp
+     - lat
+     - Metal4
+
+5 Results
+=========
+
+The checks below come from ``signoff run signoff/sampler.toml`` and
+``signoff run signoff/sense_amp.toml`` on the script of this branch, with
+the sense amplifier's schematic without its five wire-load lines (section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 22
+
+   * - Check
+     - sampler
+     - sense_amp
+   * - DRC, kit deck
+     - 0 errors
+     - 6 errors, MIM.f
+   * - LVS
+     - match
+     - match
+   * - Area
+     - 742.6 um2 (29.3 x 25.3 um)
+     - 1916.0 um2 (46.9 x 40.8 um)
+   * - Extracted wiring
+     - 30.4 fF
+     - 121.4 fF
+   * - Planted fault
+     - none
+     - latch_gates_uncrossed, caught by LVS
+
+The six MIM.f errors are the 1.14 x 1.14 um coupling MIMs of trim bits 0 to
+2 (1.30 um2 less 0.0004 um2), drawn at the schematic's size.
+
+The extracted wiring capacitance of each node of a matched pair, summed
+over all of its coupling capacitors, is listed below, from
+``signoff extract`` of each configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 12 20
+
+   * - Pair
+     - First node
+     - Second node
+     - Difference
+     - Coupling within the pair
+   * - v1, v2
+     - 10.37 fF
+     - 10.32 fF
+     - 0.5 %
+     - 0.38 fF
+   * - xp, xn
+     - 12.87 fF
+     - 12.65 fF
+     - 1.7 %
+     - 0.89 fF
+   * - outp, outn
+     - 6.63 fF
+     - 6.69 fF
+     - 0.9 %
+     - 1.82 fF
+   * - inp, inn
+     - 2.38 fF
+     - 2.28 fF
+     - 4.7 %
+     - 0.70 fF
+
+The rows of the two configurations are given below. The hold step error is
+the held step v1 - v2 less the vin step between the two hold edges, on the
+8 uA ramp at 0.72 to 0.99 V (``benches/sampler_hold.sp``). Its limit is the
+error budget's 2.0 mV for charge injection and hold-node sharing. The
+decision time runs from lat1 rising to the outputs parting by half the
+supply, with 1 mV held by the sampler at 0.72 and 0.98 V
+(``benches/sense_amp_decision.sp``). Its limit is the shortest non-overlap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 12 12 12
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - fast
+     - Status
+   * - hold_step_error
+     - 2.0 mV
+     - 0.97 mV
+     - 0.77 mV
+     - 1.24 mV
+     - met
+   * - decision_time, drawn
+     - 0.4 ns
+     - 1.00 ns
+     - 1.38 ns
+     - 0.78 ns
+     - missed
+   * - decision_time, schematic
+     - 0.4 ns
+     - 0.87 ns
+     - 1.09 ns
+     - 0.77 ns
+     - missed
+
+The hold bench also prints the pedestal, held value less vin at the hold
+edge: 32.1, 34.1 and 29.7 mV at typ, slow and fast on the drawn sampler.
+The decision bench decides one of its four cases the wrong way at every
+corner, so the amplifier and sampler together are more than 1 mV off
+balance with nominal devices.
+
+``signoff sim signoff/rx.toml kick --corner typ`` ran on the extracted
+sampler and sense amplifier in 6 min 29 s and gave a held-step spread of
+0.79 mV (row kick_step_spread, at most 0.5 mV), a threshold shift of
+0.20 mV for the late lat (kick_threshold_shift, at most 1 mV) and a
+threshold of -3.18 mV.
+
+6 Open items
+============
+
+The sense amplifier's schematic still holds five ``cparasitic`` wire loads,
+which LVS refuses, and its owner is revising its sizes. The results above
+were taken with those five lines removed. The decision time misses its
+limit on the schematic as well as on the drawn cell. The drawn sense
+amplifier is 46.9 um wide and 40.8 um tall, so two of them beside each
+other and the sampler above need 93.8 x 66.1 um against the planned
+100 x 60 um.
