@@ -227,8 +227,8 @@ def sampler(ly):
     unit = SAMPLER["hold_unit"]
     feed = SAMPLER["feed_cap"]
 
-    # hold array: columns v1 v2 v1 v2 between dummy columns, dummy rows
-    # above and below
+    # hold array over the gates: columns v1 v2 v1 v2 between dummy columns,
+    # dummy rows above and below
     pitch_x = unit + TM1_W + (TM1_W - unit)
     cols = ["vss", "v1", "vss", "v2", "vss", "v1", "vss", "v2", "vss"]
     width = pitch_x * (len(cols) - 1) + unit
@@ -238,7 +238,7 @@ def sampler(ly):
     rows_y.append(rows_y[-1] + unit + TM1_W + (TM1_W - unit))
     rows_y.append(rows_y[-1] + unit + gap_hole)
     rows_y.append(rows_y[-1] + unit + TM1_W + (TM1_W - unit))
-    y_array = 12.0
+    y_array = 0.0
     rows_y = [y + y_array for y in rows_y]
     cols_x = [i * pitch_x for i in range(len(cols))]
     edge = (TM1_W - unit) / 2
@@ -281,7 +281,7 @@ def sampler(ly):
     # transmission gates, the second mirrored about the centre line
     fx = lambda x, m: 2 * xc - x if m else x
     y_n, y_p = 1.6, 3.6
-    h1, h2 = 10.9, 8.6
+    h1, h2 = 4.6, 6.6
     y_d = 2.75
     for mirror, v, phi, phib in ((False, "v1", "phi1", "phi1_b"), (True, "v2", "phi2", "phi2_b")):
         x_d = cols_x[1] + unit / 2
@@ -306,8 +306,7 @@ def sampler(ly):
         # clocks on Metal2
         g = n["g"]
         c.via(g.x, g.y, 1, 2)
-        x_phi = fx(0.5, mirror)
-        y_feed = 7.5
+        x_phi, y_feed = fx(-3.5, mirror), 1.6
         c.wire("m2", [(g.x, g.y), (g.x, -0.5), (x_phi, -0.5), (x_phi, y_feed)])
         c.label(2, phi, fx(1.5, mirror), -0.5)
         g = p["g"]
@@ -315,16 +314,15 @@ def sampler(ly):
         c.wire("m2", [(g.x, g.y), (fx(3.2, mirror), g.y)])
         c.label(2, phib, fx(3.3, mirror), g.y)
 
-        # feedthrough MIM: phi below, hold node above
-        x_mim = fx(0.8, mirror) - (feed if mirror else 0)
-        y_mim = 8.6
+        # feedthrough MIM outside the array: phi below, hold node above
+        x_mim = fx(-3.6, mirror) - (feed if mirror else 0)
+        y_mim = y_tap - feed - 1.16
         c.place(mim(ly, feed, feed), x_mim, y_mim)
-        xl, xr = fx(0.2, mirror), fx(0.8 + feed + MIM_M5, mirror)
-        c.box("m5", xl, y_feed - 0.2, xr, y_mim + feed + MIM_M5)
+        c.box("m5", fx(-3.6 - MIM_M5, mirror), y_feed - 0.3, fx(-3.6 + feed + MIM_M5, mirror), y_mim + feed + MIM_M5)
         c.via(x_phi, y_feed, 2, 5)
-        x_tv = fx(0.8 + feed + 1.16, mirror)
-        y_tv = y_mim + feed / 2
-        c.box("tm1", fx(0.8 - edge, mirror), y_tv - TM1_W / 2, fx(0.8 + feed + 1.16 + 0.63, mirror), y_tv + TM1_W / 2)
+        x_tv = fx(-3.6 + feed / 2, mirror)
+        y_tv = y_mim + feed + 1.16
+        c.box("tm1", x_tv - TM1_W / 2, y_mim - (TM1_W - feed) / 2, x_tv + TM1_W / 2, y_tv + 0.63)
         c.sq("tv1", x_tv, y_tv, 0.42)
         c.sq("m5", x_tv, y_tv, 0.62)
         c.via(x_tv, y_tv, 4, 5)
@@ -333,7 +331,7 @@ def sampler(ly):
         # hold node through both of its columns
         x_far = cols_x[5 if not mirror else 3] + unit / 2
         h = h1 if not mirror else h2
-        c.wire("m4", [(xd, y_d), (xd, y_tap)])
+        c.wire("m4", [(xd, min(y_d, h)), (xd, max(y_tap, h))])
         c.wire("m4", [(x_far, h), (x_far, y_tap)])
         c.via(xd, h, 3, 4)
         c.via(x_far, h, 3, 4)
@@ -344,17 +342,18 @@ def sampler(ly):
     c.label(3, "vin", xc, -1.0)
 
     # wells and ties
-    c.ptap(-0.8, width + 0.8, 0.0)
+    c.ptap(-1.5, width + 1.5, 0.0)
     c.label(1, "vss", xc, 0.15)
     c.box("nwell", 2.2, y_p - 0.31, 2 * xc - 2.2, 7.81)
     c.ntap(2.6, 2 * xc - 2.6, 7.2)
     c.label(1, "vdd", xc, 7.35)
 
-    # vss onto the bottom plate
-    for x in (-0.4, width + 0.4):
-        c.wire("m1", [(x, 0.15), (x, 10.9)])
-        c.via(x, 10.9, 1, 5)
-        c.box("m5", x - 0.4, 10.6, x + 0.4, rows_y[0])
+    # vss onto the bottom plate, clear of the MIMs
+    y_vss = (rows_y[0] + unit + rows_y[1]) / 2
+    for x, edge_x in ((-1.2, -MIM_M5), (width + 1.2, width + MIM_M5)):
+        c.wire("m1", [(x, 0.15), (x, y_vss)])
+        c.via(x, y_vss, 1, 5)
+        c.box("m5", x, y_vss - 0.5, edge_x, y_vss + 0.5)
     return c
 
 
