@@ -26,17 +26,19 @@ netlists (Magic, capacitance only).
 =========
 
 The two hold nodes are interleaved in one MIM array of 1.3 x 1.3 um units,
-four units a node. The array has nine columns: the hold columns
-v1, v2, v1, v2 alternate with dummy columns, and a dummy row lies above and
-below. The dummy columns are tied to vss on TopMetal1 and shield the hold
-columns from each other. The bottom plate is one vss sheet on Metal5. Each
-hold column is tapped through a hole in that sheet between its two units
-and runs down on Metal4 under the sheet.
+four units a node, which is drawn over the transmission gates. The array
+has nine columns: the hold columns v1, v2, v1, v2 alternate with dummy
+columns, and a dummy row lies above and below. The dummy columns are tied
+to vss on TopMetal1 and shield the hold columns from each other. The bottom
+plate is one vss sheet on Metal5. Each hold column is tapped through a hole
+in that sheet between its two units and runs down on Metal4 under the
+sheet.
 
 The two transmission gates are mirror images about the cell's centre line,
-each with its 1.15 x 1.15 um feedthrough MIM on its outer side. vin runs
-on Metal3, the four phases on Metal2 and the hold nodes on Metal4, with one
-short Metal3 jumper each where v1 and v2 join their two columns.
+and each has its 1.15 x 1.15 um feedthrough MIM outside the array on its
+own side. vin runs on Metal3, the four phases on Metal2 and the hold nodes
+on Metal4. v1 and v2 each join their two columns with one Metal3 run, both
+runs over the n-well.
 
 3 Sense amplifier
 =================
@@ -122,10 +124,10 @@ the sense amplifier's schematic without its five wire-load lines (section 6).
      - match
      - match
    * - Area
-     - 742.6 um2 (29.3 x 25.3 um)
+     - 478.4 um2 (35.9 x 13.3 um)
      - 1916.0 um2 (46.9 x 40.8 um)
    * - Extracted wiring
-     - 30.4 fF
+     - 31.1 fF
      - 121.4 fF
    * - Planted fault
      - none
@@ -148,10 +150,10 @@ over all of its coupling capacitors, is listed below, from
      - Difference
      - Coupling within the pair
    * - v1, v2
-     - 10.37 fF
-     - 10.32 fF
-     - 0.5 %
-     - 0.38 fF
+     - 9.64 fF
+     - 9.81 fF
+     - 1.8 %
+     - 0.20 fF
    * - xp, xn
      - 12.87 fF
      - 12.65 fF
@@ -188,9 +190,9 @@ supply, with 1 mV held by the sampler at 0.72 and 0.98 V
      - Status
    * - hold_step_error
      - 2.0 mV
-     - 0.97 mV
-     - 0.77 mV
-     - 1.24 mV
+     - 0.81 mV
+     - 0.87 mV
+     - 0.89 mV
      - met
    * - decision_time, drawn
      - 0.4 ns
@@ -206,13 +208,14 @@ supply, with 1 mV held by the sampler at 0.72 and 0.98 V
      - missed
 
 The hold bench also prints the pedestal, held value less vin at the hold
-edge: 32.1, 34.1 and 29.7 mV at typ, slow and fast on the drawn sampler.
+edge: 32.4, 34.6 and 29.8 mV at typ, slow and fast on the drawn sampler.
 The decision bench decides one of its four cases the wrong way at every
 corner, so the amplifier and sampler together are more than 1 mV off
 balance with nominal devices.
 
 ``signoff sim signoff/rx.toml kick --corner typ`` ran on the extracted
-sampler and sense amplifier in 6 min 29 s and gave a held-step spread of
+sampler (before it was drawn over its gates, commit 1973ac1) and sense
+amplifier in 6 min 29 s and gave a held-step spread of
 0.79 mV (row kick_step_spread, at most 0.5 mV), a threshold shift of
 0.20 mV for the late lat (kick_threshold_shift, at most 1 mV) and a
 threshold of -3.18 mV.
@@ -223,7 +226,6 @@ threshold of -3.18 mV.
 The sense amplifier's schematic still holds five ``cparasitic`` wire loads,
 which LVS refuses, and its owner is revising its sizes. The results above
 were taken with those five lines removed. The decision time misses its
-limit on the schematic as well as on the drawn cell. The drawn sense
-amplifier is 46.9 um wide and 40.8 um tall, so two of them beside each
-other and the sampler above need 93.8 x 66.1 um against the planned
-100 x 60 um.
+limit on the schematic as well as on the drawn cell. Two sense amplifiers
+beside each other (93.8 x 40.8 um) and the sampler above them
+(35.9 x 13.3 um) fit in 93.8 x 54.1 um, within the planned 100 x 60 um.

@@ -19,8 +19,8 @@ of v1 and v2, which ran 0.6 um apart over 6.6 um.
 -----
 
 A dummy column tied to vss now separates every pair of hold columns, and
-the two joins run 2.3 um apart. The coupling fell to 0.38 fF, and v1 and v2
-carry 10.37 and 10.32 fF of wiring.
+the two joins run 2.0 um apart, both over the n-well. The coupling fell to
+0.20 fF, and v1 and v2 carry 9.64 and 9.81 fF of wiring.
 
 4 Run
 -----
