@@ -4,7 +4,7 @@ Hold pedestal of 30 mV on the drawn sampler
 1 Failure
 ---------
 
-On the extracted sampler each hold node settles 29.7 to 34.1 mV below vin
+On the extracted sampler each hold node settles 25.4 to 34.6 mV below vin
 at its hold edge over the three corners, where the schematic gave -4.3 to
 +1.5 mV at typ.
 
@@ -23,7 +23,7 @@ pedestal is about -13 mV, and the drawn wiring gives the rest.
 -----
 
 Not fixed. The pedestal is common to both hold nodes, so the held step
-keeps within 1.24 mV of the vin step, but the common level of both hold
+keeps within 0.89 mV of the vin step, but the common level of both hold
 nodes drops by about 30 mV. The feedthrough MIM is already the kit's
 smallest, so the balance has to be restored in the circuit.
 
