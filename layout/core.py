@@ -91,12 +91,6 @@ class Cell:
             else:
                 self.sq(METAL[level], x, y, PAD)
 
-    def pcon(self, x, y):
-        # poly contact with its Metal1 pad
-        self.sq("poly", x, y, 0.3)
-        self.sq("cont", x, y, 0.16)
-        self.sq("m1", x, y, 0.31)
-
     def label(self, level, name, x, y):
         layer = self.ly.layer(L[METAL[level]][0], 2)
         self.top.shapes(layer).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
@@ -196,7 +190,6 @@ class Mos:
             # every terminal on one net, so LVS drops the device
             shapes("m1").insert(pya.DBox(strap - 0.15, min(gy1, yb - 0.5), strap + 0.15, max(gy2, yt + 0.5)))
         self.act = act
-        self.strips = strips
         Mos.cache[key] = self
 
     @staticmethod
@@ -238,14 +231,12 @@ def sampler(ly):
     rows_y.append(rows_y[-1] + unit + TM1_W + (TM1_W - unit))
     rows_y.append(rows_y[-1] + unit + gap_hole)
     rows_y.append(rows_y[-1] + unit + TM1_W + (TM1_W - unit))
-    y_array = 0.0
-    rows_y = [y + y_array for y in rows_y]
     cols_x = [i * pitch_x for i in range(len(cols))]
     edge = (TM1_W - unit) / 2
     unit_cell = mim(ly, unit, unit)
 
     for i, net in enumerate(cols):
-        for j, y in enumerate(rows_y):
+        for y in rows_y:
             c.place(unit_cell, cols_x[i], y)
 
     # Metal5 bottom plate, holes for the hold-node taps
