@@ -367,7 +367,7 @@ def sense_amp(ly):
     col = 2.0
     columns = [("inner", 1.25), ("outer", 1.25 + col), ("dummy", 1.25 + 2 * col)]
     sides = (("L", -1), ("R", 1))
-    x_edge, x_out, x_int, x_lat = 6.4, 6.9, 7.6, 8.3
+    x_edge, x_int, x_lat = 6.4, 7.6, 8.3
     vias = {}
 
     def put(dev, xc, yb, mirror=False, flip=False):
@@ -475,7 +475,7 @@ def sense_amp(ly):
     placed = pair_row(latch_p, latch_p_dummy, y_e, True,
                       lambda r: {"d": own(r, "outp", "outn"), "g": own(r, "outn", "outp")}, row_y, ends)
     buses(row_y, ends, d1, d2, {("L", "xp"): [-x_int], ("R", "xn"): [x_int]})
-    buses(row_y, ends, o1, o2, {("L", "outp"): [-x_out], ("R", "outn"): [x_out]})
+    buses(row_y, ends, o1, o2)
     y_vdd = y_e + pw / pnf + 0.37
     c.box("m1", -x_edge - 0.15, y_vdd - 0.13, x_edge + 0.15, y_vdd + 0.13)
 
@@ -499,8 +499,15 @@ def sense_amp(ly):
         lat_pads.append(p["g"])
         p = put(reset_out, sign * 3.0, y_f, mirror=sign > 0)
         xd, yd = p["d"].center().x, p["d"].center().y
+        # output reset drain straight down onto its own output track
         c.via(xd, yd, 1, 3, ON_BAR)
-        c.wire("m3", [(xd, yd), (sign * x_out, yd), (sign * x_out, o1)])
+        if sign < 0:
+            x_down = min(vias[o1], key=lambda v: abs(v - xd))
+        else:
+            x_down = -x_down
+        c.wire("m3", [(xd, yd), (x_down, yd), (x_down, o1)])
+        c.via(x_down, o1, 2, 3)
+        c.label(3, "outp" if sign < 0 else "outn", x_down, (o1 + yd) / 2)
         lat_pads.append(p["g"])
     p = put(reset_tail, 0.0, y_f)
     lat_pads.append(p["g"])
@@ -513,9 +520,6 @@ def sense_amp(ly):
     c.label(4, "lat", 0.0, y_lat)
     for sign in (-1, 1):
         c.via(sign * x_int, d1, 2, 3)
-        c.via(sign * x_out, o1, 2, 3)
-    c.label(3, "outp", -x_out, o1 + 1.0)
-    c.label(3, "outn", x_out, o1 + 1.0)
 
     # ---- wells and supply ---------------------------------------------------
     c.box("psd", -x_edge + 0.3, y_e - 0.3, x_edge - 0.3, y_f + max(ow, rw, tw) + 0.3)
