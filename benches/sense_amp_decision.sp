@@ -59,12 +59,12 @@ foreach lv 0.72 0.98
     let d = $sg * 1m
     alterparam diff = $&d
     reset
-    tran 2p 3n
+    tran 2p 5n
     let half = v(vdd)[0]/2
     meas tran tlat when v(lat)=$&half rise=1 td=0.9n
     let apart = abs(v(outp) - v(outn))
     meas tran tdec when apart=$&half rise=1 td=0.9n
-    meas tran final find v(outp) at=2.9n
+    meas tran final find v(outp) at=4.9n
     let t = (tdec - tlat)*1e9
     echo "level $lv, input $sg mV: decision in $&t ns"
     if t > $worst

@@ -17,10 +17,10 @@ SAMPLER = {
 }
 
 SENSE_AMP = {
-    "input":      (5.0, 0.3,  2),    # w, l, fingers a side, ABBA
-    "latch_n":    (2.5, 0.25, 2),
-    "latch_p":    (2.0, 0.2,  2),
-    "switch":     (8.0, 0.13, 4),
+    "input":      (4.0, 0.4,  2),    # w, l, fingers a side, ABBA
+    "latch_n":    (3.0, 0.4,  2),
+    "latch_p":    (2.0, 0.25, 2),
+    "switch":     (12.0, 0.13, 4),
     "bias":       (2.0, 0.5,  48),   # unit w, l, units
     "reset_out":  (1.0, 0.13, 1),
     "reset_int":  (2.0, 0.13, 1),
@@ -29,12 +29,12 @@ SENSE_AMP = {
 
 TRIM_BANK = [
     # coupling w, l   divider w, l   switch w
-    ((1.14, 1.14),    (4.2, 4.2),    0.15),
-    ((1.14, 1.14),    (2.85, 2.85),  0.15),
-    ((1.14, 1.14),    (1.75, 1.75),  0.15),
-    ((1.14, 2.28),    (1.75, 3.5),   0.3),
-    ((2.28, 2.28),    (3.4, 3.4),    0.6),
-    ((2.28, 4.56),    (3.4, 6.8),    1.2),
+    ((1.15, 1.15),    (4.4, 4.4),    0.15),
+    ((1.15, 1.15),    (2.98, 2.98),  0.15),
+    ((1.15, 1.15),    (1.89, 1.89),  0.15),
+    ((1.15, 2.3),     (1.84, 3.75),  0.3),
+    ((2.3, 2.3),      (3.64, 3.64),  0.6),
+    ((2.3, 4.6),      (3.55, 7.32),  1.2),
 ]
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
@@ -61,6 +61,7 @@ CUT = 0.19           # Via1 to Via4
 PAD = 0.39           # metal pad on a via, keeps Mn.d area
 WIRE = 0.3           # default wire width
 ON_BAR = (0.36, 0.26)  # Metal1 pad of a via on a source or drain bar
+ON_TAP = (0.36, 0.3)   # and on a tap row
 
 
 class Cell:
@@ -590,7 +591,7 @@ def sense_amp(ly):
             c.box("m1", sign * half_bias, p["s"].bottom, 0.0, p["s"].top)
     for x, yv in vss_rails:
         c.wire("m3", [(x, yv), (x, y_ptap + 0.15)])
-        c.via(x, y_ptap + 0.15, 1, 3)
+        c.via(x, y_ptap + 0.15, 1, 3, ON_TAP)
     c.label(1, "vss", 0.0, y_ptap + 0.15)
 
     # ---- trim banks, the left one mirrored --------------------------------
@@ -670,7 +671,7 @@ def trim_bank(c, ly, sign, x0, y_ptap, x_node, node, pins):
 
     # vss: sheet under the dividers, tap strip beside the switches
     box("m5", u_d - MIM_M5, y_ptap + 0.15, u_end, y_top + MIM_M5)
-    c.via(fx(u_d + 0.5), y_ptap + 0.15, 1, 5)
+    c.via(fx(u_d + 0.5), y_ptap + 0.15, 1, 5, ON_TAP)
     box("activ", -0.3, y_ptap, 0.0, y_top)
     box("psd", -0.4, y_ptap - 0.1, 0.1, y_top + 0.1)
     box("m1", -0.3, y_ptap, 0.0, y_top)
