@@ -107,8 +107,9 @@ name. The labels are listed below.
 =========
 
 The checks below come from ``signoff run signoff/sampler.toml`` and
-``signoff run signoff/sense_amp.toml`` on the script of this branch, with
-the sense amplifier's schematic without its five wire-load lines (section 6).
+``signoff run signoff/sense_amp.toml`` on the script of this branch. The
+sense amplifier is drawn at the sizes of commit 081673c of its schematics,
+without their five wire-load lines (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -119,22 +120,19 @@ the sense amplifier's schematic without its five wire-load lines (section 6).
      - sense_amp
    * - DRC, kit deck
      - 0 errors
-     - 6 errors, MIM.f
+     - 0 errors
    * - LVS
      - match
      - match
    * - Area
      - 478.4 um2 (35.9 x 13.3 um)
-     - 1916.0 um2 (46.9 x 40.8 um)
+     - 1969.5 um2 (47.4 x 41.6 um)
    * - Extracted wiring
      - 31.1 fF
      - 121.4 fF
    * - Planted fault
      - none
      - latch_gates_uncrossed, caught by LVS
-
-The six MIM.f errors are the 1.14 x 1.14 um coupling MIMs of trim bits 0 to
-2 (1.30 um2 less 0.0004 um2), drawn at the schematic's size.
 
 The extracted wiring capacitance of each node of a matched pair, summed
 over all of its coupling capacitors, is listed below, from
@@ -155,20 +153,20 @@ over all of its coupling capacitors, is listed below, from
      - 1.8 %
      - 0.20 fF
    * - xp, xn
-     - 12.87 fF
-     - 12.65 fF
+     - 12.42 fF
+     - 12.21 fF
      - 1.7 %
-     - 0.89 fF
+     - 0.91 fF
    * - outp, outn
-     - 6.63 fF
-     - 6.69 fF
-     - 0.9 %
-     - 1.82 fF
+     - 5.78 fF
+     - 5.87 fF
+     - 1.5 %
+     - 2.01 fF
    * - inp, inn
-     - 2.38 fF
-     - 2.28 fF
-     - 4.7 %
-     - 0.70 fF
+     - 2.43 fF
+     - 2.32 fF
+     - 4.4 %
+     - 0.71 fF
 
 The rows of the two configurations are given below. The hold step error is
 the held step v1 - v2 less the vin step between the two hold edges, on the
@@ -177,6 +175,8 @@ error budget's 2.0 mV for charge injection and hold-node sharing. The
 decision time runs from lat1 rising to the outputs parting by half the
 supply, with 1 mV held by the sampler at 0.72 and 0.98 V
 (``benches/sense_amp_decision.sp``). Its limit is the shortest non-overlap.
+The schematic line is ``signoff sim signoff/sense_amp.toml decision --corner
+CORNER --schematic`` on the schematic without its wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -196,15 +196,15 @@ supply, with 1 mV held by the sampler at 0.72 and 0.98 V
      - met
    * - decision_time, drawn
      - 0.4 ns
-     - 1.00 ns
-     - 1.38 ns
-     - 0.78 ns
+     - 1.29 ns
+     - 2.00 ns
+     - 0.94 ns
      - missed
    * - decision_time, schematic
      - 0.4 ns
-     - 0.87 ns
-     - 1.09 ns
-     - 0.77 ns
+     - 1.04 ns
+     - 1.34 ns
+     - 1.06 ns
      - missed
 
 The hold bench also prints the pedestal, held value less vin at the hold
@@ -224,8 +224,12 @@ threshold of -3.18 mV.
 ============
 
 The sense amplifier's schematic still holds five ``cparasitic`` wire loads,
-which LVS refuses, and its owner is revising its sizes. The results above
+which LVS refuses, while its owner revises the block. The results above
 were taken with those five lines removed. The decision time misses its
-limit on the schematic as well as on the drawn cell. Two sense amplifiers
-beside each other (93.8 x 40.8 um) and the sampler above them
-(35.9 x 13.3 um) fit in 93.8 x 54.1 um, within the planned 100 x 60 um.
+limit on the schematic as well as on the drawn cell, and the drawn
+internal nodes carry 12.4 fF of wiring against the 0.5 fF that the
+schematic estimated. Of that, 4.8 fF couples xp to the trim bank's middle
+nodes, where the 1.64 um TopMetal1 spine overhangs the narrower coupling
+MIMs, and 4.5 fF goes to vss. Two sense amplifiers beside each other (94.7 x 41.6 um) and
+the sampler above them (35.9 x 13.3 um) fit in 94.7 x 54.9 um, within the
+planned 100 x 60 um.
