@@ -377,7 +377,7 @@ def sense_amp(ly):
         y = yb + a.top if flip else yb - a.bottom
         return dev.at(c.place(dev.cell, x, y, mirror_x=mirror, mirror_y=flip))
 
-    def stub(x, y_from, y_to, level=2):
+    def stub(x, y_from, y_to):
         # stubs from the rows above and below share one via on the bus
         c.wire("m1", [(x, y_from), (x, y_to)], 0.16)
         near = [v for v in vias.get(y_to, []) if abs(v - x) < 0.4]
@@ -385,15 +385,15 @@ def sense_amp(ly):
             c.wire("m1", [(x, y_to), (near[0], y_to)], 0.16)
             return
         vias.setdefault(y_to, []).append(x)
-        c.via(x, y_to, 1, level)
+        c.via(x, y_to, 1, 2)
 
-    def pair_row(dev, dummy, y, flip, nets, bus_y, ends, shift=0.0):
+    def pair_row(dev, dummy, y, flip, nets, bus_y, ends):
         # ABBA with end dummies; nets(role) maps terminals to nets and
         # bus_y[side][net] gives each net's bus on that side
         placed = []
         for side, sign in sides:
             for role, x in columns:
-                x = x * sign + shift * sign
+                x = x * sign
                 if role == "dummy":
                     placed.append(("dummy", sign, put(dummy, x, y, mirror=sign > 0, flip=flip)))
                     continue
@@ -447,7 +447,6 @@ def sense_amp(ly):
     c.label(2, "inp", -3.0, g1)
     c.label(2, "inn", 0.6, g1)
     y_tail_bar = y_c - 0.37
-
 
     # ---- latch NMOS, sources on the internal-node buses --------------------
     nw, nl, nnf = SENSE_AMP["latch_n"]
