@@ -213,12 +213,31 @@ The decision bench decides one of its four cases the wrong way at every
 corner, so the amplifier and sampler together are more than 1 mV off
 balance with nominal devices.
 
-``signoff sim signoff/rx.toml kick --corner typ`` ran on the extracted
-sampler (before it was drawn over its gates, commit 1973ac1) and sense
-amplifier in 6 min 29 s and gave a held-step spread of
-0.79 mV (row kick_step_spread, at most 0.5 mV), a threshold shift of
-0.20 mV for the late lat (kick_threshold_shift, at most 1 mV) and a
-threshold of -3.18 mV.
+The receiver's kick bench was run at typ on the drawn cells and on the
+schematics at the same sizes without their wire loads, with ``signoff sim signoff/rx.toml kick
+--corner typ`` and the same command with ``--schematic``. The drawn run
+took 7 min 50 s. Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 14 14
+
+   * - Figure
+     - Limit
+     - Drawn cells
+     - Schematics
+   * - step_spread_mv
+     - 0.5 mV
+     - 0.74 mV
+     - 1.50 mV
+   * - threshold_shift_mv
+     - 1 mV
+     - 3.59 mV
+     - 1.95 mV
+   * - threshold_mv
+     - (printed)
+     - -3.38 mV
+     - -0.97 mV
 
 6 Open items
 ============
