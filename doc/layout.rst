@@ -214,9 +214,10 @@ corner, so the amplifier and sampler together are more than 1 mV off
 balance with nominal devices.
 
 The receiver's kick bench was run at typ on the drawn cells and on the
-schematics at the same sizes without their wire loads, with ``signoff sim signoff/rx.toml kick
---corner typ`` and the same command with ``--schematic``. The drawn run
-took 7 min 50 s. Its figures are listed below.
+schematics at the same sizes without their wire loads, with ``signoff sim
+signoff/rx.toml kick --corner typ`` and the same command with
+``--schematic``. The drawn run took 7 min 50 s. Its figures are listed
+below.
 
 .. list-table::
    :header-rows: 1
