@@ -61,7 +61,7 @@ The trim banks lie left (``xp``, ``ta0`` to ``ta5``) and right (``xn``,
 ``tb0`` to ``tb5``) of the transistors and mirror each other about the axis.
 Each bit stacks its coupling MIM under the node spine on TopMetal1, its
 divider MIM on the vss sheet further out, and its switch next to a vertical
-substrate tap. The divider's top plate reaches the coupling MIM's bottom plate
+substrate tap. Every MIM is drawn at its schematic size. The divider's top plate reaches the coupling MIM's bottom plate
 through one TopVia1.
 
 The inputs run on Metal2 with one Metal3 jumper, lat runs on Metal4 only
@@ -242,6 +242,12 @@ below.
 
 6 Open items
 ============
+
+The trim banks are drawn as the schematic gives them: each coupling MIM is
+one rectangle of 1, 2, 4 or 8 areas of the 1.15 x 1.15 um unit, the
+dividers are single MIMs of other sizes, and neither column has dummies.
+Unit arrays with dummies around them need the schematic to list each
+capacitor as units of one size.
 
 The sense amplifier's schematic still holds five ``cparasitic`` wire loads,
 which LVS refuses, while its owner revises the block. The results above
