@@ -108,7 +108,7 @@ name. The labels are listed below.
 
 The checks below come from ``signoff run signoff/sampler.toml`` and
 ``signoff run signoff/sense_amp.toml`` on the script of this branch. The
-sense amplifier is drawn at the sizes of commit 081673c of its schematics,
+sense amplifier is drawn at the sizes of commit 79632ba of its schematics,
 without their five wire-load lines (section 6).
 
 .. list-table::
@@ -126,10 +126,10 @@ without their five wire-load lines (section 6).
      - match
    * - Area
      - 478.4 um2 (35.9 x 13.3 um)
-     - 1969.5 um2 (47.4 x 41.6 um)
+     - 1975.8 um2 (47.8 x 41.3 um)
    * - Extracted wiring
      - 31.1 fF
-     - 121.4 fF
+     - 132.5 fF
    * - Planted fault
      - none
      - latch_gates_uncrossed, caught by LVS
@@ -153,18 +153,18 @@ over all of its coupling capacitors, is listed below, from
      - 1.8 %
      - 0.20 fF
    * - xp, xn
-     - 12.42 fF
-     - 12.21 fF
+     - 12.54 fF
+     - 12.33 fF
      - 1.7 %
-     - 0.91 fF
+     - 0.89 fF
    * - outp, outn
-     - 5.78 fF
-     - 5.87 fF
-     - 1.5 %
-     - 2.01 fF
+     - 5.60 fF
+     - 5.70 fF
+     - 1.6 %
+     - 1.97 fF
    * - inp, inn
      - 2.43 fF
-     - 2.32 fF
+     - 2.33 fF
      - 4.4 %
      - 0.71 fF
 
@@ -196,15 +196,15 @@ CORNER --schematic`` on the schematic without its wire loads.
      - met
    * - decision_time, drawn
      - 0.4 ns
-     - 1.29 ns
-     - 2.00 ns
-     - 0.94 ns
+     - 1.06 ns
+     - 1.51 ns
+     - 0.78 ns
      - missed
    * - decision_time, schematic
      - 0.4 ns
-     - 1.04 ns
-     - 1.34 ns
-     - 1.06 ns
+     - 0.86 ns
+     - 1.12 ns
+     - 0.77 ns
      - missed
 
 The hold bench also prints the pedestal, held value less vin at the hold
@@ -253,9 +253,9 @@ The sense amplifier's schematic still holds five ``cparasitic`` wire loads,
 which LVS refuses, while its owner revises the block. The results above
 were taken with those five lines removed. The decision time misses its
 limit on the schematic as well as on the drawn cell, and the drawn
-internal nodes carry 12.4 fF of wiring against the 0.5 fF that the
-schematic estimated. Of that, 4.8 fF couples xp to the trim bank's middle
+internal nodes carry 12.5 fF of wiring against the 0.5 fF that the
+schematic estimated. Of that, 4.9 fF couples xp to the trim bank's middle
 nodes, where the 1.64 um TopMetal1 spine overhangs the narrower coupling
-MIMs, and 4.5 fF goes to vss. Two sense amplifiers beside each other (94.7 x 41.6 um) and
-the sampler above them (35.9 x 13.3 um) fit in 94.7 x 54.9 um, within the
-planned 100 x 60 um.
+MIMs, and 4.5 fF goes to vss. Two sense amplifiers beside each other
+(95.6 x 41.3 um) and the sampler above them (35.9 x 13.3 um) fit in
+95.6 x 54.6 um, within the planned 100 x 60 um.

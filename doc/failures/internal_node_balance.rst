@@ -22,9 +22,9 @@ longer path.
 Each net takes the near track on one side of the axis and the far track on
 the other, both sides of a track reach equally far out, and the crossing
 gives both nets mirror-image paths. With the trim banks drawn, xp and xn
-carry 12.42 and 12.21 fF (1.7 %), and outp and outn 5.78 and 5.87 fF
-(1.5 %). Moving the two tracks of each pair from 0.6 to 1.0 um apart cut
-the coupling between xp and xn from 1.58 to 0.91 fF.
+carry 12.54 and 12.33 fF (1.7 %), and outp and outn 5.60 and 5.70 fF
+(1.6 %). Moving the two tracks of each pair from 0.6 to 1.0 um apart cut
+the coupling between xp and xn from 1.58 to 0.89 fF.
 
 4 Run
 -----
