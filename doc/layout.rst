@@ -213,10 +213,10 @@ The decision bench decides one of its four cases the wrong way at every
 corner, so the amplifier and sampler together are more than 1 mV off
 balance with nominal devices.
 
-The receiver's kick bench was run at typ on the drawn cells and on the
-schematics at the same sizes without their wire loads, with ``signoff sim
-signoff/rx.toml kick --corner typ`` and the same command with
-``--schematic``. The drawn run took 7 min 50 s. Its figures are listed
+The receiver's kick bench of commit 79632ba was run at typ on the drawn
+cells and on the schematics at the same sizes without their wire loads,
+with ``signoff sim signoff/rx.toml kick --corner typ`` and the same command
+with ``--schematic``. The drawn run took 8 min 13 s. Its figures are listed
 below.
 
 .. list-table::
@@ -229,16 +229,16 @@ below.
      - Schematics
    * - step_spread_mv
      - 0.5 mV
-     - 0.74 mV
-     - 1.50 mV
+     - 0.73 mV
+     - 1.48 mV
    * - threshold_shift_mv
      - 1 mV
-     - 3.59 mV
-     - 1.95 mV
+     - 0.05 mV
+     - 0.12 mV
    * - threshold_mv
      - (printed)
-     - -3.38 mV
-     - -0.97 mV
+     - -3.50 mV
+     - -0.80 mV
 
 6 Open items
 ============
