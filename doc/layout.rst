@@ -44,7 +44,7 @@ runs over the n-well.
 =================
 
 The transistors form six rows about a vertical mirror axis, from the bottom:
-the bias device in four rows of 12 units, the tail switch, the input pair,
+the bias device in four rows of 16 units, the tail switch, the input pair,
 the NMOS latch pair, the PMOS latch pair and the reset devices. The input
 pair and both latch pairs are split into two fingers a side and placed as
 ABBA with a dummy at each end. Input-pair dummies are tied to the tail, NMOS
@@ -61,8 +61,8 @@ The trim banks lie left (``xp``, ``ta0`` to ``ta5``) and right (``xn``,
 ``tb0`` to ``tb5``) of the transistors and mirror each other about the axis.
 Each bit stacks its coupling MIM under the node spine on TopMetal1, its
 divider MIM on the vss sheet further out, and its switch next to a vertical
-substrate tap. Every MIM is drawn at its schematic size. The divider's top plate reaches the coupling MIM's bottom plate
-through one TopVia1.
+substrate tap. Every MIM is drawn at its schematic size. The divider's top
+plate reaches the coupling MIM's bottom plate through one TopVia1.
 
 The inputs run on Metal2 with one Metal3 jumper, lat runs on Metal4 only
 (top and bottom buses and two edge tracks), and lat never runs next to an
@@ -207,8 +207,9 @@ CORNER --schematic`` on the schematic without its wire loads.
      - 0.77 ns
      - missed
 
-The hold bench also prints the pedestal, held value less vin at the hold
-edge: 32.4, 34.6 and 29.8 mV at typ, slow and fast on the drawn sampler.
+The hold bench also prints the pedestal. On the drawn sampler the held
+value lies below vin at the hold edge by up to 32.4, 34.6 and 29.8 mV at
+typ, slow and fast.
 The decision bench decides one of its four cases the wrong way at every
 corner, so the amplifier and sampler together are more than 1 mV off
 balance with nominal devices.
