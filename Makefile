@@ -7,13 +7,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUTSIDE := runs/outside_ci.toml
 RECORDS := build/runs
 
-.PHONY: all build test pytest signoff typ-run plot-deps pattern lock clean \
+.PHONY: all build test pytest signoff typ-run plot-deps pattern layout lock clean \
         sensitivity-offset-free offset-seeds crossings
 
 all: test
 
 # generated bench inputs, checked against the committed copies
-build:
+build: layout
 	$(PYTHON) -m haadex.pattern --check
 
 pattern:
@@ -66,6 +66,10 @@ crossings: build
 	        signoff sim $(OUTSIDE) $$bench --corner $$corner --out build/signoff/crossing_$$bench; \
 	    done; \
 	done | tee $(RECORDS)/crossings.txt
+
+# drawn core cells: GDS under build/layout, pictures in doc/plots
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

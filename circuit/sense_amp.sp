@@ -43,11 +43,4 @@ xm11 tail lat vdd vdd sg13_lv_pmos w=2u l=0.13u            $ lifts the tail, inp
 xta xp ta0 ta1 ta2 ta3 ta4 ta5 vdd vss trim_bank
 xtb xn tb0 tb1 tb2 tb3 tb4 tb5 vdd vss trim_bank
 
-* wire loads
-xcw1 xp   vss cparasitic c=0.5f
-xcw2 xn   vss cparasitic c=0.5f
-xcw3 outp vss cparasitic c=1f
-xcw4 outn vss cparasitic c=1f
-xcw5 tail vss cparasitic c=1f
-
 .ends sense_amp
