@@ -53,3 +53,35 @@ and 0.683 uA none. The same bench with the trim codes moved off balance
 (the CI row) gave 4.78 uA on revision 42fb8ac, so about 4 uA of the figure is
 the 4 mV of trimmed offset and the seven-sigma noise shift that every CI run
 carries.
+
+2.2 Second offset seed set
+--------------------------
+
+`make offset-seeds` runs the offset bench with 60 seeds at slow and
+slow_cold. Seeds 1 to 30 are the CI set, and 31 to 60 the second set. On
+revision 56b5fda (revised sense amplifier, drawn and extracted) the worst
+held-code offsets were as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst of 60
+     - Samples over 4 mV
+     - Untrimmed sigma
+     - LSB at 0.72 / 0.98 V
+   * - slow
+     - 8.01 mV (seed 23)
+     - 12
+     - 5.05 mV
+     - 0.46 to 0.52 / 0.61 to 0.73 mV
+   * - slow_cold
+     - 5.27 mV (seed 23)
+     - 3
+     - 5.05 mV
+     - 0.34 to 0.38 / 0.48 to 0.57 mV
+
+Both miss the specification's 4 mV. The failing samples fail at 0.98 V,
+where the trim weight is about 1.5 times the weight at 0.72 V, and the
+extracted internal nodes carry 12.5 fF of wiring that the schematic did not
+have (notes: Tail current follows the input level, Internal node balance).
