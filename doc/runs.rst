@@ -84,4 +84,4 @@ held-code offsets were as follows.
 Both miss the specification's 4 mV. The failing samples fail at 0.98 V,
 where the trim weight is about 1.5 times the weight at 0.72 V, and the
 extracted internal nodes carry 12.5 fF of wiring that the schematic did not
-have (notes: Tail current follows the input level, Internal node balance).
+have (notes: Tail current follows the input level, Unequal wiring on the sense amplifier's internal nodes).
