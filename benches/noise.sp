@@ -66,7 +66,7 @@ xfree  sp sn lat sabias 0 0 0 0 0 thi 0 0 0 0 0 thi fp fn vdd 0 sense_amp
 xpd    vpd node pat photodiode imean={imean} iswing=0
 vpat   pat 0 0
 xvset  vset vset_source
-xloop  node node vset nbias phi1 phi2 vdd 0 dc_loop
+xloop  node node vset nbias phi1 phi1_b phi2 phi2_b vdd 0 dc_loop
 vctrl  ctrl_hold 0 0.4
 rctrl  ctrl_hold xloop.ctrl 1e12
 vhold  hold 0 dc 0.85 ac 1

@@ -18,13 +18,15 @@ vvdd    vdd   0 {vdd}
 iibias  vdd   ibias 10u
 vphi1   phi1  0 0
 vphi2   phi2  0 0
+vphi1b  phi1_b 0 {vdd}
+vphi2b  phi2_b 0 {vdd}
 xvset   vset  vset_source
 vvin    vin   0 0.85
 vsnk    vin   snk 0
 vctrl   xloop.ctrl 0 dc 0.4 ac 1
 
 xbias   ibias sabias nbias vdd 0 bias
-xloop   vin snk vset nbias phi1 phi2 vdd 0 dc_loop
+xloop   vin snk vset nbias phi1 phi1_b phi2 phi2_b vdd 0 dc_loop
 xsa     sabias 0 cparasitic c=20f
 
 * ==================================================================

@@ -22,7 +22,7 @@ xlatch1 o1p o1n d1 d1_b vdd vss sr_latch
 xlatch2 o2p o2n d2 d2_b vdd vss sr_latch
 
 * mean photocurrent sink
-xloop  vin vin vset nbias phi1 phi2 vdd vss dc_loop
+xloop  vin vin vset nbias phi1 phi1_b phi2 phi2_b vdd vss dc_loop
 
 * wire loads
 xcw1 phi1 vss cparasitic c=4f

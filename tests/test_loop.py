@@ -7,6 +7,7 @@ import pytest
 
 from conftest import as_file, loop_record, loop_time, second_order
 from haadex import loop
+from haadex import pattern as pat
 from haadex.waveform import HaadexError, Waveform, WaveformError, read
 
 STEP = loop.EVENTS["step"]
@@ -98,7 +99,8 @@ def test_settle(offset, expected):
 
 
 def test_settle_window_starts_three_microseconds_after_the_event():
-    time = loop_time(3.06e-6)
+    # The record runs on past the settle window, so that its final window stays still
+    time = loop_time(3.3e-6)
     record = loop_record(second_order(time, STEP, 20e-6, 120e-6, 0.1), time)
     late = (time > STEP + 3.0e-6 - 1e-12) & (time < STEP + 3.028e-6 + 1e-12)
     record.columns["vin"] = np.where(late, record["vin"], record["vin"] + 0.05)
@@ -108,6 +110,123 @@ def test_settle_window_starts_three_microseconds_after_the_event():
 # ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
+
+FINAL = loop.FINAL_PERIODS * pat.CLOCK_PERIOD
+
+
+def with_light(record, light):
+    """The record with the photodiode model's current as a column."""
+    record.columns[loop.LIGHT] = light
+    return record
+
+
+def stability_record(sink_offset=0.0, step_gain=1.0, overshoot=0.15, stop=1.3e-6, mean=10e-6):
+    """Settled 10 % step from the clocked state, with the light that caused it."""
+    time = loop_time(stop)
+    light = mean + 0.1 * mean * np.clip((time - STABILITY) / 20e-9, 0.0, 1.0)
+    sink = second_order(time, STABILITY, mean + sink_offset, mean + sink_offset + 0.1 * mean * step_gain,
+                        overshoot, frequency=4e6)
+    return with_light(loop_record(sink, time), light)
+
+
+def test_settled_stability_record_gives_known_answers():
+    step = loop.sink_step(stability_record(), STABILITY)
+    assert step.change == pytest.approx(1e-6, rel=1e-3)
+    assert loop.overshoot_pct(step) == pytest.approx(15.0, abs=0.3)
+    fine = np.arange(0.0, 400e-9, 10e-12)
+    shape = second_order(fine, 0.0, 0.0, 1.0, 0.15, frequency=4e6)
+    expected = (fine[np.argmax(shape >= 0.9)] - fine[np.argmax(shape >= 0.1)]) * 1e9
+    assert loop.rise_ns(step) == pytest.approx(expected, abs=2.0)
+
+
+def test_sink_still_moving_at_the_end_is_refused():
+    # The sink creeps by 5 % of the step over the last 100 ns
+    record = stability_record()
+    time = record.time
+    record.columns["i(vsnk)"] = record["i(vsnk)"] + 0.05e-6 * np.clip((time - (time[-1] - FINAL)) / FINAL, 0, 1)
+    with pytest.raises(HaadexError, match="still moving at the end"):
+        loop.sink_step(record, STABILITY)
+
+
+def test_bump_inside_the_final_window_is_refused():
+    # First and last period of the final window agree; a period in the middle does not
+    record = stability_record()
+    time = record.time
+    middle = (time > time[-1] - FINAL / 2 - 8e-9) & (time < time[-1] - FINAL / 2 + 8e-9)
+    record.columns["i(vsnk)"] = np.where(middle, record["i(vsnk)"] + 0.1e-6, record["i(vsnk)"])
+    ends = loop.final_means(record, "i(vsnk)")
+    assert ends[0] == pytest.approx(ends[-1], abs=1e-9)
+    with pytest.raises(HaadexError, match="still moving at the end"):
+        loop.sink_step(record, STABILITY)
+
+
+def test_slow_drift_within_the_band_is_accepted():
+    record = stability_record()
+    time = record.time
+    record.columns["i(vsnk)"] = record["i(vsnk)"] + 0.01e-6 * np.clip((time - (time[-1] - FINAL)) / FINAL, 0, 1)
+    step = loop.sink_step(record, STABILITY)
+    assert step.final_spread == pytest.approx(0.01e-6, rel=0.1)
+
+
+def test_overshoot_refuses_an_unsettled_step():
+    step = loop.sink_step(stability_record(), STABILITY)
+    step.final_spread = 0.05 * abs(step.change)
+    with pytest.raises(HaadexError, match="still moving"):
+        loop.overshoot_pct(step)
+
+
+def test_rise_refuses_an_unsettled_step():
+    step = loop.sink_step(stability_record(), STABILITY)
+    step.final_spread = 0.05 * abs(step.change)
+    with pytest.raises(HaadexError, match="still moving"):
+        loop.rise_ns(step)
+
+
+def test_sink_moving_before_the_event_is_refused():
+    # A start that still recovers from the operating point
+    record = stability_record()
+    time = record.time
+    record.columns["i(vsnk)"] = record["i(vsnk)"] - 1.0e-6 * np.exp(-time / 40e-9)
+    with pytest.raises(HaadexError, match="before the event"):
+        loop.sink_step(record, STABILITY)
+
+
+def test_sink_off_the_light_at_the_start_is_refused():
+    # The DC operating point leaves the sink below the light: 20 % of the step here
+    with pytest.raises(HaadexError, match="starts .* from the light"):
+        loop.sink_step(stability_record(sink_offset=-0.2e-6), STABILITY)
+
+
+def test_sink_that_misses_the_light_step_is_refused():
+    with pytest.raises(HaadexError, match="for a light step of"):
+        loop.sink_step(stability_record(step_gain=0.8), STABILITY)
+
+
+def test_small_offset_from_the_light_is_accepted():
+    step = loop.sink_step(stability_record(sink_offset=-0.02e-6), STABILITY)
+    assert loop.overshoot_pct(step) == pytest.approx(15.0, abs=0.3)
+
+
+def test_settle_refuses_a_moving_vin():
+    record = step_record(0.1)
+    time = record.time
+    record.columns["vin"] = record["vin"] + 2e-3 * np.clip((time - (time[-1] - FINAL)) / FINAL, 0, 1)
+    with pytest.raises(HaadexError, match="vin still moving"):
+        loop.settle_mv(record, STEP)
+
+
+def test_settle_refuses_a_vin_bump_inside_the_final_window():
+    record = step_record(0.1, vin_offset=4e-3)
+    time = record.time
+    middle = (time > time[-1] - FINAL / 2 - 8e-9) & (time < time[-1] - FINAL / 2 + 8e-9)
+    record.columns["vin"] = np.where(middle, record["vin"] + 3e-3, record["vin"])
+    with pytest.raises(HaadexError, match="vin still moving"):
+        loop.settle_mv(record, STEP)
+
+
+def test_settle_accepts_a_still_offset():
+    assert loop.settle_mv(step_record(0.1, vin_offset=-6e-3), STEP) == pytest.approx(6.0, abs=0.01)
+
 
 def test_short_record_fails_settle():
     with pytest.raises(WaveformError, match="truncated"):
