@@ -7,7 +7,7 @@ Haadex start: clocked state of the loop at the mean light
 * within a short probe and misleads a secant step. vin is therefore held at
 * its operating point here, and the control voltage at which light and sink
 * balance is found with the control node forced. haadex.bench then checks
-* the start on the first pattern period with the loop closed.
+* the start on the second pattern period with the loop closed.
 
 .include benches/parts/receiver.sp
 .include benches/parts/pattern.inc

@@ -102,15 +102,15 @@ def offset_shift(folder, offset_free=False):
 # Runs
 # ----------------------------------------------------------------------------
 
-CHECK_PERIOD = (pat.boundary(pat.IDLE_BITS + pat.RUN // 2),
-                pat.boundary(pat.IDLE_BITS + pat.RUN // 2) + pat.PERIOD)
+CHECK_PERIOD = (pat.boundary(pat.IDLE_BITS + pat.RUN // 2) + pat.PERIOD,
+                pat.boundary(pat.IDLE_BITS + pat.RUN // 2) + 2 * pat.PERIOD)
 CHECK_WINDOW = 2e-9         # half width of the vin means at both ends
 SECANT_RANGE = 3.0          # secant slope trusted within this factor of the open-loop one
 CHECK_ROUNDS = 3
 
 
 def start_drift(record):
-    """vin's drift over the first whole pattern period, between equal pattern phases."""
+    """vin's drift over the checked pattern period, between equal pattern phases."""
     start, stop = CHECK_PERIOD
     first = record.mean("vin", start - CHECK_WINDOW, start + CHECK_WINDOW)
     last = record.mean("vin", stop - CHECK_WINDOW, stop + CHECK_WINDOW)
@@ -130,7 +130,7 @@ def start_move(history, slope):
 
 
 def refine_start(folder, swing_ua, mean, codes, start, slope):
-    """Closed-loop check runs of the first pattern period, each moving the start.
+    """Closed-loop check runs of the second pattern period, each moving the start.
 
     The open-loop probe sees neither the pattern's swing nor the first clock
     edges, which move both plates of Cz until the bottom plate reaches its
@@ -139,7 +139,7 @@ def refine_start(folder, swing_ua, mean, codes, start, slope):
     voltage across Cz kept, and moves the control node to stop vin's drift
     over the period: the first move from the open-loop slope, later moves by
     secant steps on the drift. vin itself starts higher or lower by the
-    level that it lost before the period began.
+    level that it lost before the pattern began.
     """
     stop = CHECK_PERIOD[1] + 2 * CHECK_WINDOW
     target = float(start["hold_init"])
@@ -152,7 +152,8 @@ def refine_start(folder, swing_ua, mean, codes, start, slope):
         history.append((ctrl - zero, drift))
         move = start_move(history, slope)
         settled_zero = record.mean("xrx.xloop.zero", *CHECK_PERIOD)
-        level = record.mean("vin", *CHECK_PERIOD) - drift / 2
+        # vin's level at the end of the idle lead-in, taking the period before as drifting alike
+        level = record.mean("vin", *CHECK_PERIOD) - 1.5 * drift
         print(f"* start check {number}: vin drift {drift * 1e3:.2f} mV a period, "
               f"level {(level - target) * 1e3:+.2f} mV, bottom plate {(settled_zero - zero) * 1e3:+.3f} mV, "
               f"across Cz {move * 1e3:+.3f} mV")

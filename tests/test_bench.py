@@ -50,7 +50,7 @@ def test_start_drift_over_one_period(drift):
     from haadex import pattern as pat
     from haadex.waveform import Waveform
 
-    ideal = errors_record(stop=60e-9)
+    ideal = errors_record(stop=90e-9)
     start = bench.CHECK_PERIOD[0]
     columns = dict(ideal.columns)
     columns["vin"] = columns["vin"] + drift * (ideal.time - start) / pat.PERIOD
@@ -61,7 +61,7 @@ def test_start_drift_of_a_short_record_fails():
     from conftest import errors_record
     from haadex.waveform import WaveformError
     with pytest.raises(WaveformError, match="truncated"):
-        bench.start_drift(errors_record(stop=40e-9))
+        bench.start_drift(errors_record(stop=70e-9))
 
 
 SLOPE = -0.57e-3            # open-loop sink slope at typ, held current over control voltage
