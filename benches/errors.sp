@@ -8,12 +8,14 @@ Haadex errors: 200 bits of alternating eight-bit runs from the clocked state
 .include benches/parts/receiver.sp
 .include benches/parts/pattern.inc
 .param ctrl_init=0.4 zero_init=0.26 hold_init=0.85 run_stop=0
+.param floor_init=0.3 gs_init=0.1 gn_init=0.3 gp_init=0.8
 .csparam supply={vdd}
 .csparam run_stop={run_stop}
 
 * clocked loop state
 .ic v(vin)={hold_init} v(xrx.xcore.v1)={hold_init} v(xrx.xcore.v2)={hold_init}
-+ v(xrx.xloop.ctrl)={ctrl_init} v(xrx.xloop.zero)={zero_init}
++ v(xrx.xloop.ctrl)={ctrl_init} v(xrx.xloop.zero)={zero_init} v(xrx.xloop.floor)={floor_init}
++ v(xrx.xloop.gs)={gs_init} v(xrx.xloop.gn)={gn_init} v(xrx.xloop.gp)={gp_init}
 
 .control
 save v(vin) v(vset) v(d1) v(d2) v(xrx.xcore.v1) v(xrx.xcore.v2) i(vdd)

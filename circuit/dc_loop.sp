@@ -28,9 +28,10 @@
 * moves the current of wide single fingers by tens of percent against
 * narrow ones.
 *
-* State nodes that a deck may set with .ic: ctrl, zero (Cz), gs (the
-* constant-gm reference, whose DC operating point is starved because the
-* SC resistor is open at DC) and floor.
+* State nodes that a deck may set with .ic: ctrl and zero (Cz), floor, and
+* gs, gn and gp together (the constant-gm reference, whose DC operating
+* point is starved because its SC resistor is open at DC, and which starts
+* in a high-current state if only gs is set).
 
 .subckt dc_loop vin sink vset nbias phi1 phi1_b phi2 phi2_b vdd vss
 
@@ -232,7 +233,7 @@ xmskc sink  vset  sink_mid vss sg13_lv_nmos w=18u l=0.5u        $ cascode, holds
 * floor sits near the bottom of the control range, and the follower
 * holds it with about a hundred ohms, so the SC resistor sees floor as a
 * source. At power-up the empty Cz puts ctrl on floor.
-xmfa  fa   fa   vss vss sg13_lv_nmos w=4u l=1u                  $ unit of xm1 at a quarter of its current density
+xmfa  fa   fa   vss vss sg13_lv_nmos w=4u l=1u                  $ unit of xm1 at a third of its current density
 xmfai fa   pbias vdd vdd sg13_lv_pmos w=1u l=1u                 $ 1 uA
 xmfb  fb   fb   fa  vss sg13_lv_nmos w=4u l=1u                  $ stacked unit
 xmfbi fb   pbias vdd vdd sg13_lv_pmos w=1u l=1u                 $ 1 uA

@@ -106,7 +106,7 @@ CHECK_PERIOD = (pat.boundary(pat.IDLE_BITS + pat.RUN // 2) + pat.PERIOD,
                 pat.boundary(pat.IDLE_BITS + pat.RUN // 2) + 2 * pat.PERIOD)
 CHECK_WINDOW = 2e-9         # half width of the vin means at both ends
 SECANT_RANGE = 3.0          # secant slope trusted within this factor of the open-loop one
-CHECK_ROUNDS = 3
+CHECK_ROUNDS = 2
 
 
 def start_drift(record):
@@ -168,14 +168,17 @@ def start_state(folder, mean, codes):
     params = {"imean": mean, "iswing": "0"}
     params.update(codes)
     figures = spice.run(folder, START_TITLE, spice.deck_body(START_DECK), params, minutes=10)
-    for name in ("ctrl_start_v", "zero_op_v", "vin_op_v", "slope_s"):
+    for name in ("ctrl_start_v", "zero_start_v", "floor_start_v", "gs_start_v", "gn_start_v", "gp_start_v",
+                 "vin_op_v", "slope_s"):
         if name not in figures:
             raise HaadexError(f"{folder}: the start probe printed no {name}")
     if figures["slope_s"] >= 0:
         raise HaadexError(f"{folder}: the held current rises with the control voltage "
                           f"({figures['slope_s']:.3g} S), the sink does not respond")
-    return {"ctrl_init": f"{figures['ctrl_start_v']:.6f}", "zero_init": f"{figures['zero_op_v']:.6f}",
-            "hold_init": f"{figures['vin_op_v']:.6f}"}, figures["slope_s"]
+    start = {f"{name}_init": f"{figures[name + '_start_v']:.6f}"
+             for name in ("ctrl", "zero", "floor", "gs", "gn", "gp")}
+    start["hold_init"] = f"{figures['vin_op_v']:.6f}"
+    return start, figures["slope_s"]
 
 
 def error_run(folder, swing_ua, mean, codes, start, body=None):

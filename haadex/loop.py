@@ -33,7 +33,9 @@ SINK  = "i(vsnk)"
 LIGHT = "@b.xpd.bphoto[i]"          # photocurrent of the photodiode model, where saved
 
 SINK_STILL  = 0.02                  # sink period means within 2 % of the step at the end
-START_STILL = 0.03                  # and within 3 % before the event
+START_STILL = 0.03                  # and within 3 % before a step smaller than its start level
+LARGE_STILL = 0.10                  # or 10 % before a larger step (the step bench's 20 to 120 uA),
+                                    # where the start enters only through the initial level
 VIN_STILL   = 1.0e-3                # vin - vset period means within 1 mV
 LIGHT_MATCH = 0.05                  # sink against light, 5 % of the light's step
 
@@ -59,11 +61,17 @@ class LoopStep:
             raise HaadexError(f"{self.source}: sink still moving at the end, its period means span "
                               f"{self.final_spread * 1e9:.4g} nA over the last {FINAL_PERIODS} periods "
                               f"(limit {limit * 1e9:.4g} nA, {SINK_STILL:.0%} of the step)")
-        start_limit = START_STILL * abs(self.change)
+        fraction = start_fraction(self)
+        start_limit = fraction * abs(self.change)
         if self.start_spread > start_limit:
             raise HaadexError(f"{self.source}: sink still moving before the event, its period means span "
                               f"{self.start_spread * 1e9:.4g} nA (limit {start_limit * 1e9:.4g} nA, "
-                              f"{START_STILL:.0%} of the step)")
+                              f"{fraction:.0%} of the step)")
+
+
+def start_fraction(step):
+    """Tolerance on the start, as a fraction of the step: tighter for a small-signal step."""
+    return START_STILL if abs(step.change) < abs(step.initial) else LARGE_STILL
 
 
 def period_means(record, name, start, periods):
@@ -126,9 +134,10 @@ def check_light(record, step, event, before, light):
     if abs(light_change) <= 1e-3 * abs(light_final):
         raise HaadexError(f"{record.source}: the light does not change")
     limit = LIGHT_MATCH * abs(light_change)
-    if abs(step.initial - light_initial) > limit:
+    start_limit = max(limit, start_fraction(step) * abs(light_change))
+    if abs(step.initial - light_initial) > start_limit:
         raise HaadexError(f"{record.source}: the sink starts {(step.initial - light_initial) * 1e9:+.4g} nA "
-                          f"from the light (limit {limit * 1e9:.4g} nA), not from a settled loop")
+                          f"from the light (limit {start_limit * 1e9:.4g} nA), not from a settled loop")
     if abs(step.change - light_change) > limit:
         raise HaadexError(f"{record.source}: the sink moves {step.change * 1e9:.4g} nA for a light step of "
                           f"{light_change * 1e9:.4g} nA (limit {limit * 1e9:.4g} nA)")

@@ -191,6 +191,22 @@ def test_sink_moving_before_the_event_is_refused():
         loop.sink_step(record, STABILITY)
 
 
+def test_large_step_allows_a_looser_start():
+    # The step bench's 20 to 120 uA step from the operating point: a start that drifts by 6 % of the
+    # step is accepted, one that drifts by 20 % is not
+    time = loop_time(3.06e-6)
+    light = 20e-6 + 100e-6 * np.clip((time - STEP) / 20e-9, 0.0, 1.0)
+    base = second_order(time, STEP, 20e-6, 120e-6, 0.1)
+    for drift, refused in [(6e-6, False), (20e-6, True)]:
+        sink = base - drift * np.clip(time / STEP, 0.0, 1.0) * (time < STEP)
+        record = with_light(loop_record(sink, time), light)
+        if refused:
+            with pytest.raises(HaadexError, match="before the event"):
+                loop.sink_step(record, STEP)
+        else:
+            assert loop.overshoot_pct(loop.sink_step(record, STEP)) == pytest.approx(10.0, abs=1.0)
+
+
 def test_sink_off_the_light_at_the_start_is_refused():
     # The DC operating point leaves the sink below the light: 20 % of the step here
     with pytest.raises(HaadexError, match="starts .* from the light"):

@@ -21,9 +21,17 @@ microsecond.
 3 Fix
 -----
 
-Not applied yet. A larger feed fraction (1/14) or a V-to-I gain that
-does not fall with temperature would shorten the first phase, and more
-OTA current beyond 0.1 V the second.
+The V-to-I stage is now a flipped voltage follower: its input device
+carries a fixed 12 uA, so the gain is set by the 2.3 kohm resistor with
+no 1/gm in it, and it holds its gain to 180 uA at slow (0.61 mS at slow,
+1.07 mS at typ, 1.64 mS at fast at 10 uA). The boost's feed is 1/8
+of the clamp current beyond the clamp's own balance current (see
+boost_handover.rst), so the clamp phase's time constant is about
+8 Cz / G = 80 ns at slow. The OTA's two paths divide by the same 20, so
+the slow tail no longer approaches +13 mV (DR-14).
+
+The step bench now settles to 0.1 to 0.3 mV and the powerup bench to 0.2
+to 0.5 mV at every corner, 3 us after the event.
 
 4 Run
 -----

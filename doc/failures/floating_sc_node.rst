@@ -19,8 +19,9 @@ with ``zero``, and through Cz with ``ctrl``, which fell by 20 mV.
 -----
 
 Every bench starts with one phase high. ``phase_gen`` driven from the
-bench clock pair has ``clk_n`` high at t = 0, which holds phi2 high and
-ties ``scr`` to ``floor``. The bottom plate of Cz has its own DC path
+bench clock pair has ``clk_n`` high at t = 0, which holds phi2 high. In
+the ping-pong SC resistor that ties one capacitor (``ra``) to ``floor``
+and the other (``rb``) to ``zero``, so neither floats. The bottom plate of Cz has its own DC path
 (``xmbl``, over 1 Mohm to ``floor``), whose effect on the SC resistor is
 part of the value that ``scres`` measures.
 

@@ -19,8 +19,13 @@ that fraction of n times U_T.
 -----
 
 The wide devices are built as fingers of the 0.15 um output unit
-(``ng=20``, ``ng=4``, ``ng=5``), and the PMOS turn is 1:5 rather than 1:4
-to offset the higher drain voltage on that side.
+(``ng=20``, ``ng=4``). The first cut then made the PMOS turn 1:5 rather
+than 1:4 to offset the higher drain voltage on that side, which left the
+two paths at 1/20 and 1/25 and 10 to 14 mV of offset at 125 C (DR-14).
+Both paths now divide by 20 (side A one unit of its diode, side B four
+units and a 4:1 PMOS turn), and every mirror has low-voltage cascodes on
+diode and output, biased by stacks of cascode units so the mirrors keep
+0.1 to 0.15 V at every corner. The ``leak`` bench finds 0.2 to 0.3 mV.
 
 4 Run
 -----

@@ -19,9 +19,14 @@ node then moves only about 40 % of the way to ``zero`` and back to
 3 Fix
 -----
 
-Not applied yet. The switches need a lower threshold (L of about 0.5 um,
-where the kit's NMOS threshold is more than 0.1 V lower) or more width,
-with the extra charge injection checked in the loop benches.
+The SC resistor is a ping-pong pair of 34 fF capacitors, so each switch
+settles half the capacitance, with 1.0/0.25 um switches (on-resistance
+about 2.4 kohm per um at 0.3 V at slow_cold, against 3.2 at 0.13 um),
+and floor now sits at 0.25 to 0.33 V. Half-size dummy switches on zero,
+driven by phi1_b and phi2_b, take back the zero-side switches' charge.
+The bench now drives zero 50 mV either side of floor's operating point
+and leaves floor to its follower, so floor's own impedance is in the
+figure.
 
 4 Run
 -----

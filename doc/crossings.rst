@@ -1,0 +1,46 @@
+Runs at the crossings of the specification's ranges
+====================================================
+
+Runs outside CI at corners that the CI rows do not cover (architecture
+section 8). Each entry gives the command that made it and its figures,
+failures too.
+
+1 DC loop leakage at ff, 1.08 V and 125 C (DR-28)
+--------------------------------------------------
+
+The ``leak`` bench holds the control node at the control voltages of 10
+and 150 uA of sink, steps vin about vset and interpolates the vin - vset
+at which the control node takes no current. At the crossing the first
+cut's boost paths leaked 40 nA net and the zero-current point was
++109 mV.
+
+The header is the one that signoff writes for the fast corner, with the
+temperature and the supply overridden in a scratch copy::
+
+    signoff sim signoff/rx.toml leak --corner fast --out build/leak_v12_fast -j 1
+    mkdir build/crossing
+    cp build/leak_v12_fast/spec/leak/fast/run.sp build/leak_v12_fast/spec/leak/fast/cells.spice build/crossing/
+    cd build/crossing
+    sed -i -e 's/^\.temp -40$/.temp 125/' -e 's/^\.param vdd=1.32$/.param vdd=1.08/' \
+           -e 's/^\.param vpd=1.32$/.param vpd=1.08/' run.sp
+    SPICE_USERINIT_DIR=../leak_v12_fast/spice ngspice -b run.sp > run.log
+
+The models stay ff with bcs passives. The run took 99 CPU s.
+
+==========  =========  ==============  ===========  ==========  ==============
+Sink        ctrl (V)   OTA gm (uS)     Current at   OTA range   Zero current
+                                       vset (nA)    (nA)        at (mV)
+==========  =========  ==============  ===========  ==========  ==============
+10 uA       0.237      0.093           0.41         7.15        -4.39
+150 uA      0.396      0.094           0.30         7.18        -3.20
+==========  =========  ==============  ===========  ==========  ==============
+
+``leak_offset_mv = 4.39``, within the 5 mV of the project row, and the
+control node's current at balance is 0.41 nA, under a tenth of the OTA's
+range (0.72 nA). At the four CI corners the same bench gives 0.31 (typ),
+1.01 (slow), 0.12 (slow_cold) and 0.21 mV (fast).
+
+At this crossing the up clamp itself still conducts about 0.1 uA at
+balance and about 1 to 2 uA at vin = vset + 0.12 V (the edge of an 8 uA
+run), which the boost's replica takes off the feed but which loads vin
+during long runs; the error bench at the crossing is still to be run.
