@@ -1,9 +1,10 @@
 Runs at the crossings of the specification's ranges
 ====================================================
 
-Runs outside CI at corners that the CI rows do not cover (architecture
-section 8). Each entry gives the command that made it and its figures,
-failures too.
+Runs outside CI at corners that the CI rows do not cover. Each entry gives
+the command that made it and its figures, failures too. The make target
+`crossings` runs the noise, offset and error benches at the crossings of
+`runs/outside_ci.toml` (doc/runs.rst); its records are added here when run.
 
 1 DC loop leakage at ff, 1.08 V and 125 C (DR-28)
 --------------------------------------------------

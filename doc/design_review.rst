@@ -10,13 +10,15 @@ calculation against the specification. Every finding below was accepted and
 the plan was changed as stated. This table keeps each finding's failing case,
 its fix and the test or run of this project that covers it. A second set of
 cases (R2-1 and R2-2), also found by reading the plan, was run against the
-first transistor-level receiver.
+first transistor-level receiver. Findings DR-12 to DR-21 come from the
+review of that first receiver, and DR-22 to DR-28 from the review of the
+revised plan.
 
 2 Findings
 ==========
 
-The last column names the test and what it showed in the CI run recorded
-in the README's results table.
+The last column names the test and its status. The figures themselves are
+in the README's results table, which names the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +152,149 @@ in the README's results table.
      - The pattern of ``haadex.pattern``, used by the ``errors``,
        ``sens`` and ``latency`` benches. The pytest case
        ``test_swapped_phases`` counts errors when d1 and d2 are exchanged.
+   * - DR-12
+     - Error and sensitivity runs carry no trimmed offset and no noise, so
+       the bisected 0.75 uA describes no real part.
+     - serious
+     - Every error and sensitivity run moves sense amplifier 1's trim code
+       up and sense amplifier 2's down from the balance code by 4 mV plus
+       seven sigma of the .noise estimate, converted with the corner's
+       smallest LSB.
+     - ``errors`` and ``sens`` benches print ``balance_code``,
+       ``shift_codes``, ``shift_mv`` and ``noise_shift_mv`` at every
+       corner. Taken at every corner in CI; the shift is 30 to 40 codes (about 13
+       to 16 mV), and the README's results table gives the errors and the
+       bisected sensitivity with it.
+   * - DR-13
+     - The stability bench starts from the DC point and its overshoot is
+       read before the peak; the common-level meter compares only the
+       first and last period.
+     - serious
+     - The stability bench starts from the clocked state with a settled
+       sink, and every loop measure and the common-level meter refuse a
+       record that is still moving.
+     - ``stability`` bench from the clocked state with the intended step
+       (benches/stability.sp); haadex.loop refuses a record that still
+       moves, and the common-level meter judges every period's mean
+       (pytest cases in tests/test_loop.py and
+       tests/test_common_level.py).
+   * - DR-14
+     - The OTA's 1:20 and 1:25 output paths leave 10 to 14 mV of
+       systematic offset at 125 C.
+     - serious
+     - Equal mirror ratios on both output paths.
+     - Rows ``powerup_settle`` and ``step_settle`` at every corner, and
+       the ``leak`` bench's zero-current point (row ``leak_offset``).
+   * - DR-15
+     - The clamp phase of a 100 uA step takes 2 us at slow, so the mean is
+       28 to 35 mV off at 3 us.
+     - serious
+     - A larger boost feed into Cz and a V-to-I gain set by its resistor.
+     - Rows ``powerup_settle`` and ``step_settle`` at every corner.
+   * - DR-16
+     - The trim weight rises 34 % over the input range and 13 % at 125 C,
+       and with 6.1 mV of untrimmed sigma the held code misses 4 mV.
+     - serious
+     - A tail that holds its current over the input range at 1.08 V, and an
+       untrimmed sigma of about 4 mV.
+     - Row ``offset`` at every corner; the offset bench prints the LSB at
+       each input level. The held code still misses at slow after three
+       recorded attempts (doc/attempts/offset_attempt_1 to 3), and the
+       second seed set misses at slow and slow_cold (doc/runs.rst).
+   * - DR-17
+     - The SC resistor is 27 % and 87 % off at slow and slow_cold, and its
+       bench leaves out the floor path.
+     - serious
+     - Switches that settle the sampling capacitor within a quarter phase
+       at slow_cold, and a bench that measures the resistance the loop
+       sees.
+     - Row ``scres_error`` at every corner, from a bench that measures
+       the resistance through the floor path.
+   * - DR-18
+     - A closed-loop secant step overshoots at fast, so vin starts 67 to
+       105 mV off and the records are refused.
+     - serious
+     - The start state comes from an open-loop probe (benches/start.sp):
+       vin held and the control node forced, with the bottom plate of Cz
+       set where the clocked loop puts it.
+     - ``errors`` bench at every corner; it prints the checks' drift and
+       level and refuses a record whose period means span more than 10
+       mV.
+   * - DR-19
+     - About 16,500 CPU seconds of benches take 2.3 hours on 2 cores.
+     - serious
+     - A budget of 12,000 CPU seconds and 12 minutes a run.
+     - The README's CPU table and the shell's CPU seconds printed at the
+       end of .ci/run (``ci_time`` in signoff/pending until a whole run
+       on a clean clone shows the budget).
+   * - DR-20
+     - The up clamp holds vin at 1.34 V with a 1.08 V supply at power-up.
+     - minor
+     - vin below vdd + 0.3 V after the supply has ramped.
+     - The ``powerup`` bench prints the highest vin after the supply
+       ramp.
+   * - DR-21
+     - Kick threshold read on the held node, step sample points fixed to
+       the typical hold edge, MIMs under 1.3 um2, cascode and V-to-I out
+       of headroom at slow.
+     - minor
+     - Thresholds referred to vin, sample points midway between each
+       corner's own hold edge and comparator clock, MIMs of at least
+       1.3 um2, headroom at slow.
+     - ``kick`` bench on vin with hold edges from a replica at each
+       corner; ``errors`` bench steps sampled midway between each
+       corner's hold edge and comparator clock (pytest case
+       test_steps_follow_a_late_hold_edge); every MIM at least 1.15 x
+       1.15 um, checked by the drawn cells' DRC.
+   * - DR-22
+     - The revised CI budget did not close at about 17,600 CPU seconds.
+     - serious
+     - The budget rebuilt from measured costs, with the offset-free
+       bisection outside CI.
+     - As DR-19; the offset-free bisection is the make target
+       sensitivity-offset-free (doc/runs.rst).
+   * - DR-23
+     - With opposite shifts, one polarity's last bit could always get
+       help.
+     - serious
+     - The idle bit after 100 counted bits moves the run ends to the other
+       amplifier, so each polarity meets the adverse shift once.
+     - ``errors`` and ``sens`` benches print the errors of each half of the
+       record (``errors_first_half``, ``errors_second_half``).
+   * - DR-24
+     - The loop's crossover spreads about 4 times over corners with a
+       fixed zero.
+     - serious
+     - Gain references that track the SC resistor.
+     - Rows ``loop_overshoot`` and the goal ``rise_ratio`` at every
+       corner.
+   * - DR-25
+     - The model would count the noise twice.
+     - serious
+     - The comparison runs with the shift and the random term off.
+     - Not built yet: the model (signoff/pending).
+   * - DR-26
+     - A drawn cell's own offset is not in the balance code.
+     - serious
+     - The balance code is found within each error and sensitivity run, on
+       the netlist that run simulates (the extracted one where a cell is
+       drawn).
+     - ``balance_code`` printed by the ``errors`` and ``sens`` benches at
+       every corner.
+   * - DR-27
+     - The worst-seed run reuses a seed number in another deck; a
+       0.375 uA bisection step is 12 % of the figure; a model fault moves
+       the transistors too.
+     - minor
+     - The worst-seed run finds its code within that run; the bisection
+       stops at 5 % of its value; the model fault names its gating row.
+     - ``sens`` prints ``resolution_pct``. The worst-seed run is not built yet (signoff/pending). The model
+       fault waits for the model.
+   * - DR-28
+     - At ff, 1.08 V and 125 C the boost paths leak tens of nanoamps into
+       the control node and the loop settles 64 to 79 mV above vset.
+     - serious
+     - Boost paths that cut off inside the 200 mV window, so every leakage
+       into the control node stays under a tenth of the OTA's range.
+     - Row ``leak_offset`` at every corner; the ff, 1.08 V, 125 C crossing
+       in doc/crossings.rst (4.39 mV).

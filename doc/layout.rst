@@ -107,9 +107,9 @@ name. The labels are listed below.
 =========
 
 The checks below come from ``signoff run signoff/sampler.toml`` and
-``signoff run signoff/sense_amp.toml`` on the script of this branch. The
+``signoff run signoff/sense_amp.toml`` on the script as committed. The
 sense amplifier is drawn at the sizes of commit 79632ba of its schematics,
-without their five wire-load lines (section 6).
+without their five wire-load lines, which a drawn cell loses.
 
 .. list-table::
    :header-rows: 1

@@ -69,7 +69,7 @@ The same decks run with the deck's ``reltol=1e-3`` line removed:
   from 200 to 400 ns; the sink's by up to 0.26 uA in the first 100 ns and
   0.07 uA after.
 
-So the tolerance of section 4.6 (0.1 mV and 0.06 uA) holds in the settled
+So the tolerance that the CI budget assumed (0.1 mV and 0.06 uA) holds in the settled
 windows but not in the fast transients of this loop, whose slew boost and
 clamps act within nanoseconds. The difference in the figures is about
 1 % point of overshoot and 2.5 % of rise time. A whole ``step`` record at
