@@ -71,7 +71,8 @@ xco2n   o2n 0 cparasitic c=2f
 * Sink current is averaged over whole clock periods from the event, the
 * final level over the last 7 periods of the record. vin_max_v is the
 * highest vin after the 10 ns supply ramp, and vin_over_vdd_mv its height
-* above the supply, which must stay under 300 mV (section 4.3).
+* above the supply, which must stay under 300 mV so that the wells of the
+* PMOS sources on vin stay reverse biased.
 .control
 set wr_vecnames
 set wr_singlescale

@@ -38,8 +38,9 @@ in the README's results table, which names the run that made them.
        so one amplifier's reset and the other's evaluation land on held
        nodes as a cancelling pair.
      - ``kick`` bench (rows ``kick_step_spread`` at most 0.5 mV and
-       ``kick_threshold_shift`` under 1 mV, at typ, fast and slow_cold).
-       Missed: spread 1.44 to 2.15 mV, shift 8.03 mV at fast (pending).
+       ``kick_threshold_shift`` under 1 mV, at typ, fast and slow_cold),
+       with the threshold referred to vin since DR-21. Pending: see
+       signoff/pending and doc/attempts (seven attempts on the spread).
    * - DR-2
      - A 10 um long sink behind a 1:10 mirror puts a pole of 0.5 to 2 MHz
        under the crossover, and its drain loads vin.
@@ -47,8 +48,9 @@ in the README's results table, which names the run that made them.
      - Sink and mirror about 1 um long, ratio at most 1:3, mirror pole at
        least 10 times the highest crossover at the lowest mean.
      - ``sink_ac`` bench (row ``sink_pole``, transconductance and pole at
-       5, 10, 150 and 180 uA, every corner). Missed at slow by 0.2 MHz
-       (pending).
+       5, 10, 150 and 180 uA, every corner). Met after the loop's revision
+       (55 to 83 MHz in `signoff sim` runs of each corner); the planted
+       fault ``long_sink_mirror`` is judged on it.
    * - DR-3
      - A single-device V-to-I makes the loop gain follow the mean current
        by 7 to 12 times.
@@ -57,7 +59,8 @@ in the README's results table, which names the run that made them.
        OTA has a constant-gm bias.
      - ``stability`` bench prints the overshoot and the sink's 10 to 90 %
        rise time at 10 and 150 uA; goal ``rise_ratio`` at most 3.
-       Missed: 8.83 (pending).
+       3.29 after the constant-gm references, from 8.83 (pending; the
+       V-to-I resistor is rsil, note: Loop rise time spread).
    * - DR-4
      - Error benches that start from the DC point push vin eight steps off
        centre and bias the node mean.
@@ -66,8 +69,8 @@ in the README's results table, which names the run that made them.
        starts with an uncounted preamble.
      - ``errors`` bench: the common-level meter prints the first and last
        period means and vin's extremes, and refuses a record whose means
-       differ by more than 10 mV or whose vin leaves 0.69 to 1.01 V.
-       Records refused at fast (pending).
+       differ by more than 10 mV or whose vin leaves 0.69 to 1.01 V
+       (every period since DR-13).
    * - DR-5
      - From 0 V the sink-control node needs about 4.5 us to reach the
        sink's turn-on at the step's slew.
@@ -76,8 +79,7 @@ in the README's results table, which names the run that made them.
        in nanoseconds and never acts at 5 uA and above.
      - Rows ``powerup_overshoot`` and ``powerup_settle`` at every corner.
        The sweep of 10, 80 and 150 uA with 10 ns and 1 us supply ramps is
-       not built yet (signoff/pending). Powerup settle missed at slow
-       (pending).
+       not built yet (signoff/pending).
    * - DR-6
      - At slow_cold the SC resistor's switches sit in their dead zone over
        the control-node range, so the ripple pole falls onto the crossover.
@@ -85,8 +87,7 @@ in the README's results table, which names the run that made them.
      - The control-node range is stated at every corner and the SC switches
        conduct over all of it.
      - ``scres`` bench (row ``scres_error``, effective value within 10 % of
-       1/(f C) over 0.2 to 0.8 V). Met at typ and fast, missed at slow
-       and slow_cold (pending).
+       1/(f C) over the control range, floor path included since DR-17).
    * - DR-7
      - With a 0.2 fF unit on a 10 fF node the trim step is about 4 mV, and
        the trim weight drifts with temperature and input level.
@@ -94,10 +95,9 @@ in the README's results table, which names the run that made them.
      - Bias-set tail, trim elements defined over the node's swing, LSB at
        most 0.7 mV at typ with 6 bits a node, input pair carrying at least
        75 % of the offset variance.
-     - ``offset`` bench prints ``lsb_mv`` and the worst residue over input
-       levels of 0.72, 0.85 and 0.98 V (row ``offset``). The second seed
-       set at slow and slow_cold is not built yet (signoff/pending).
-       Missed at slow, 7.36 mV (pending).
+     - ``offset`` bench prints the LSB and the residue at input levels of
+       0.72, 0.85 and 0.98 V (row ``offset``); the second seed set at slow
+       and slow_cold is recorded in doc/runs.rst. Pending, see DR-16.
    * - DR-8
      - The loop window cannot meet droop and overshoot at its top, and
        linear acquisition of a 100 uA step is impossible.
@@ -112,15 +112,14 @@ in the README's results table, which names the run that made them.
      - serious
      - Loop rows on a lighter deck without the SR latches, short stability
        runs, faults on short rows.
-     - CI wall time and every bench's CPU seconds in the README. Missed:
-       36 min 44 s against 35 min (pending).
+     - Every bench's CPU seconds in the README; superseded by the CPU
+       budget of DR-19 and DR-22.
    * - DR-10
      - The receiver loads vin with 60 to 100 fF, not the planned 50 fF.
      - minor
      - C_in budgeted at 70 fF and the 6 uA step at 24.5 mV.
      - ``errors`` bench prints ``cin_ff``, the receiver's own capacitance
-       measured from the step: 116 to 124 fF at typ, so the 6 uA step
-       is about 22 mV, not 24.5 mV.
+       measured from the step (the README's results table).
    * - DR-11
      - The transmission gate's NMOS is off over the whole vin window.
      - minor
@@ -139,9 +138,9 @@ in the README's results table, which names the run that made them.
        LSB) from balance, in opposite directions on the two amplifiers.
        The noise share is the error budget's 6 mV, since the .noise
        estimate is not built yet.
-     - Row ``errors_6u_offset`` at typ, met with 0 errors in the CI run.
-       The first cut of the sense amplifier gave 39 errors here, from an
-       undivided trim MSB whose weight moved with the input level.
+     - Superseded by DR-12: every error and sensitivity run carries the
+       shift, so the row ``errors_6u_offset`` was retired into
+       ``errors_6u``.
    * - R2-2
      - Runs and the preamble are even, so sense amplifier 2 alone decides
        the last bit of every run and d1 and d2 carry the same stream.
