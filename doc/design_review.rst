@@ -60,7 +60,7 @@ in the README's results table, which names the run that made them.
      - ``stability`` bench prints the overshoot and the sink's 10 to 90 %
        rise time at 10 and 150 uA; goal ``rise_ratio`` at most 3.
        3.29 after the constant-gm references, from 8.83 (pending; the
-       V-to-I resistor is rsil, note: Loop rise time spread).
+       V-to-I resistor is rsil, note: Loop crossover spread over corners).
    * - DR-4
      - Error benches that start from the DC point push vin eight steps off
        centre and bias the node mean.
