@@ -65,51 +65,56 @@ The ports of the top level are listed below.
 
 ## 2 Results
 
-All figures below come from one whole run of `signoff run signoff/rx.toml`
-on commit f1d5a3e (8 cores, 36 min 44 s), on schematics with estimated wire
-loads. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C),
-slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C). Rows that are
-not met are listed in `signoff/pending` with their reasons.
+The figures below come from the whole CI run of revision 74e0078 on the
+drawn and extracted core (`signoff run signoff/rx.toml` in a clean clone,
+8 cores) where it gave them, and otherwise from the `signoff sim` run named
+beside them. Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C),
+slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C). Every error
+and sensitivity run carries the trim shift of section 5. Rows that are not
+met are listed in `signoff/pending` with their reasons.
 
-| Row                  | Limit        | typ       | slow      | slow_cold | fast      | Status    |
-|----------------------|--------------|-----------|-----------|-----------|-----------|-----------|
-| errors_6u            | 0 bits       | 0         |           |           |           | met       |
-| sensitivity          | 6 uA         | 0.75 uA   |           |           |           | met       |
-| power                | 1000 uW      | 298 uW    |           |           |           | met       |
-| errors_8u, 10/150 uA | 0 bits       | 0 / 0     | 0 / 0     | 0 / 0     | refused   | pending   |
-| node_mean, 10/150 uA | 60 mV        | 14.7/18.5 | 13.2/29.5 | 18.4/21.5 | refused   | pending   |
-| errors_5u (stretch)  | 0 bits       | 0         | 0         | 0         | refused   | stretch   |
-| latency_spread       | 40 ps        | 1.2 ps    | 3.9 ps    | 2.0 ps    | 2.5 ps    | met       |
-| powerup_overshoot    | 25 %         | 0.56 %    | 0.10 %    | 0.60 %    | 1.25 %    | met       |
-| powerup_settle       | 10 mV        | 2.3 mV    | 28.4 mV   | 7.1 mV    | 2.3 mV    | pending   |
-| step_overshoot       | 25 %         | 0.44 %    | 0.07 %    | 0.46 %    | 0.99 %    | met       |
-| step_settle          | 10 mV        | 2.6 mV    | 34.5 mV   | 8.7 mV    | 2.3 mV    | pending   |
-| loop_overshoot       | 25 %         | 17.7 %    | 0.65 %    | 0.66 %    | 17.4 %    | met       |
-| offset, worst of 30  | 4 mV         | 2.91 mV   | 7.36 mV   | 3.42 mV   | 3.65 mV   | pending   |
-| offset_sigma         | (printed)    | 6.06 mV   |           |           |           | stretch   |
+| Row                  | Limit    | typ      | slow     | slow_cold | fast     | Netlist   | Status  |
+|----------------------|----------|----------|----------|-----------|----------|-----------|---------|
+| errors_6u            | 0 bits   | 94       |          |           |          | extracted | pending |
+| sensitivity (stretch)| 6 uA     | 8.6 uA   |          |           |          | extracted | printed |
+| power                | 1000 uW  | 379 uW   |          |           |          | extracted | met     |
+| errors_8u, node_mean, last_step | | refused | refused | refused  | refused  | extracted | pending |
+| offset, worst of 30  | 4 mV     | 2.54 (a) | 8.01 (b) | 5.27 (b)  | 2.38 (a) | see notes | pending |
+| loop_overshoot 10/150 uA | 25 % | 19.2/3.5 (c) | 5.4/0.2 (c) | 22.0/2.7 (c) | 17.7/7.6 (c) | schematic | met (c) |
+| powerup_overshoot    | 25 %     | 0.75 (c) | 0.17 (c) | 1.36 (c)  | 1.54 (c) | schematic | met (c) |
+| powerup_settle       | 10 mV    | 0.36 (c) | 0.53 (c) | 0.18 (c)  | 0.25 (c) | schematic | met (c) |
+| step_overshoot       | 25 %     | 0.57 (c) | 0.11 (c) | 0.49 (c)  | 1.14 (c) | schematic | met (c) |
+| step_settle          | 10 mV    | 0.30 (c) | 0.30 (c) | 0.09 (c)  | 0.23 (c) | schematic | met (c) |
 
 The project's own rows cover the review findings.
 
-| Row                  | Limit        | typ       | slow      | slow_cold | fast      | Status    |
-|----------------------|--------------|-----------|-----------|-----------|-----------|-----------|
-| errors_6u_offset     | 0 bits       | 0         |           |           |           | met       |
-| last_step, 10/150 uA | at least 0.8 | 1.04/1.00 | 1.05/1.06 | 1.03/1.04 | refused   | pending   |
-| kick_step_spread     | 0.5 mV       | 1.44 mV   |           | 2.15 mV   | 1.49 mV   | pending   |
-| kick_threshold_shift | 1 mV         | 0.13 mV   |           | 0.10 mV   | 8.03 mV   | pending   |
-| sink_pole            | 40 MHz       | 45.1 MHz  | 39.8 MHz  | 50.8 MHz  | 49.1 MHz  | pending   |
-| scres_error          | 10 %         | 4.5 %     | 27.2 %    | 86.8 %    | 7.1 %     | pending   |
-| rise_ratio (goal)    | 3            | 8.83      |           |           |           | pending   |
+| Row                  | Limit    | typ      | slow     | slow_cold | fast     | Netlist   | Status  |
+|----------------------|----------|----------|----------|-----------|----------|-----------|---------|
+| kick_step_spread     | 0.5 mV   | 0.73 (d) |          | 2.08 (a)  | 1.52 (a) | see notes | pending |
+| kick_threshold_shift | 1 mV     | 0.05 (d) |          | 0.20 (a)  | 11.66 (a)| see notes | pending |
+| sink_pole            | 40 MHz   | 68.5 (c) | 55.4 (c) | 83.3 (c)  | 79.8 (c) | schematic | met (c) |
+| scres_error          | 10 %     | 0.6 (c)  | 9.1 (c)  | 6.1 (c)   | 6.7 (c)  | schematic | met (c) |
+| leak_offset          | 5 mV     | 0.31 (c) | 1.01 (c) | 0.12 (c)  | 0.21 (c) | schematic | met (c) |
+| rise_ratio (goal)    | 3        | 3.29 (c) |          |           |          | schematic | pending |
+| hold_step_error, sampler | 2 mV | 0.81     | 0.87     |           | 0.89     | extracted | met     |
+| decision_time, sense_amp | 0.4 ns | 1.06   | 1.51     |           | 0.78     | extracted | pending |
 
-At the fast corner the common-level meter refuses the error records because
-the mean of `vin` still moves by 19.7 to 45.5 mV over the counted window, so
-the rows that share that record have no value there. The goal rise_ratio is
-the slowest over the fastest sink rise of the stability bench over all
-corners and means (47 to 418 ns). The receiver's own capacitance on `vin`,
-from the held step, is 116 to 124 fF at typ, against the plan's 70 fF. At
-slow and slow_cold the held step is read before the later hold edge of those
-corners, so `cin_ff` reads negative there and means nothing yet. The trim
-LSB printed by the offset bench is 0.52 to 0.60 mV at typ and 0.43 to 0.69
-mV over all corners.
+Sources: (a) `signoff sim signoff/rx.toml offset` or `kick` on the
+schematic sense amplifier of revision 79632ba; (b) `make offset-seeds`,
+seeds 1 to 30, extracted sense amplifier, revision 56b5fda; (c) `signoff sim`
+of each loop bench at each corner on the schematic core of the loop's
+revision; (d) `signoff sim signoff/rx.toml kick --corner typ` on the drawn
+cells. The sampler and sense-amplifier rows come from `signoff run
+signoff/sampler.toml` and `signoff run signoff/sense_amp.toml`. In the CI
+run of 74e0078 the loop decks on the drawn core ran past their 12-minute
+time-outs, which are now 30 minutes, so their rows on the extracted core
+come from the next whole run.
+
+The noise estimate (`noise` bench, `doc/noise_estimate.rst`) is 1.72 mV rms
+at typ on the revised loop, so the shift is 16.2 mV (40 LSB of 0.41 mV on the
+extracted sense amplifier, whose balance code is -3). Offset-free, the
+schematic core decoded down to 0.68 uA (`make sensitivity-offset-free`,
+doc/runs.rst).
 
 ## 3 Use
 
