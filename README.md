@@ -188,7 +188,15 @@ still moves.
 
 ### 5.1 CPU time
 
-CPU_TABLE
+The table below gives the seconds of every ngspice run of the CI run of
+revision 74e0078, taken from each run folder (`python3 -m haadex.cputime
+build/signoff/rx/spec`). ngspice runs on one thread, and with eight benches
+side by side on 8 cores a run's time is close to its CPU time. `.ci/run`
+also prints the shell's own CPU seconds of the whole run at its end. In
+that run the powerup and step decks on the drawn core reached their
+12-minute time-outs, so their lines are the time-outs, not finished runs.
+
+CPU_ROWS
 
 ## 6 Layout
 
