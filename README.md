@@ -80,7 +80,7 @@ met are listed in `signoff/pending` with their reasons.
 | power                | 1000 uW  | 379 uW   |          |           |          | extracted | met     |
 | errors_8u, node_mean, last_step | | refused | refused | refused  | refused  | extracted | pending |
 | offset, worst of 30  | 4 mV     | 2.54 (a) | 8.01 (b) | 5.27 (b)  | 2.38 (a) | see notes | pending |
-| loop_overshoot 10/150 uA | 25 % | 19.2/3.5 (c) | 5.4/0.2 (c) | 22.0/2.7 (c) | 17.7/7.6 (c) | schematic | met (c) |
+| loop_overshoot 10/150 uA | 25 % | 18.7/3.6 | 5.7/0.2 | 23.7/2.8 | 17.7/7.7 | extracted | met |
 | powerup_overshoot    | 25 %     | 0.75 (c) | 0.17 (c) | 1.36 (c)  | 1.54 (c) | schematic | met (c) |
 | powerup_settle       | 10 mV    | 0.36 (c) | 0.53 (c) | 0.18 (c)  | 0.25 (c) | schematic | met (c) |
 | step_overshoot       | 25 %     | 0.57 (c) | 0.11 (c) | 0.49 (c)  | 1.14 (c) | schematic | met (c) |
@@ -95,7 +95,7 @@ The project's own rows cover the review findings.
 | sink_pole            | 40 MHz   | 68.5 (c) | 55.4 (c) | 83.3 (c)  | 79.8 (c) | schematic | met (c) |
 | scres_error          | 10 %     | 0.6 (c)  | 9.1 (c)  | 6.1 (c)   | 6.7 (c)  | schematic | met (c) |
 | leak_offset          | 5 mV     | 0.31 (c) | 1.01 (c) | 0.12 (c)  | 0.21 (c) | schematic | met (c) |
-| rise_ratio (goal)    | 3        | 3.29 (c) |          |           |          | schematic | pending |
+| rise_ratio (goal)    | 3        | 3.39     |          |           |          | extracted | pending |
 | hold_step_error, sampler | 2 mV | 0.81     | 0.87     |           | 0.89     | extracted | met     |
 | decision_time, sense_amp | 0.4 ns | 1.06   | 1.51     |           | 0.78     | extracted | pending |
 
@@ -196,7 +196,24 @@ also prints the shell's own CPU seconds of the whole run at its end. In
 that run the powerup and step decks on the drawn core reached their
 12-minute time-outs, so their lines are the time-outs, not finished runs.
 
-CPU_ROWS
+| Bench | Runs | Seconds | Longest run |
+|-------|------|---------|-------------|
+| errors | 75 | 8492 | 532 |
+| sens | 13 | 3597 | 541 |
+| latency | 25 | 3429 | 308 |
+| stability | 8 | 2872 | 381 |
+| offset | 120 | 2450 | 27 |
+| kick | 3 | 198 | 68 |
+| leak | 4 | 176 | 46 |
+| scres | 1 | 46 | 46 |
+| step | 4 | 45 | 18 |
+| sink_ac | 4 | 32 | 9 |
+| powerup | 4 | 7 | 2 |
+| all finished runs | 261 | 21343 | |
+
+The run was read at 07:51, before its kick, noise and fault runs had ended, so
+those lines are short or missing. The error benches alone took about
+8,500 s, far over their 1,600 s budget, so `ci_time` stays pending.
 
 ## 6 Layout
 
