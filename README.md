@@ -79,7 +79,7 @@ met are listed in `signoff/pending` with their reasons.
 | sensitivity (stretch)| 6 uA     | 8.6 uA   |          |           |          | extracted | printed |
 | power                | 1000 uW  | 379 uW   |          |           |          | extracted | met     |
 | errors_8u, node_mean, last_step | | refused | refused | refused  | refused  | extracted | pending |
-| offset, worst of 30  | 4 mV     | 2.54 (a) | 8.01 (b) | 5.27 (b)  | 2.38 (a) | see notes | pending |
+| offset, worst of 30  | 4 mV     | 3.24     | 8.01     | 5.27      | 2.93     | extracted | pending |
 | loop_overshoot 10/150 uA | 25 % | 18.7/3.6 | 5.7/0.2 | 23.7/2.8 | 17.7/7.7 | extracted | met |
 | powerup_overshoot    | 25 %     | 0.75 (c) | 0.17 (c) | 1.36 (c)  | 1.54 (c) | schematic | met (c) |
 | powerup_settle       | 10 mV    | 0.36 (c) | 0.53 (c) | 0.18 (c)  | 0.25 (c) | schematic | met (c) |
@@ -90,7 +90,7 @@ The project's own rows cover the review findings.
 
 | Row                  | Limit    | typ      | slow     | slow_cold | fast     | Netlist   | Status  |
 |----------------------|----------|----------|----------|-----------|----------|-----------|---------|
-| kick_step_spread     | 0.5 mV   | 0.73 (d) |          | 2.08 (a)  | 1.52 (a) | see notes | pending |
+| kick_step_spread     | 0.5 mV   | 0.73     |          | 2.08 (a)  | 1.52 (a) | see notes | pending |
 | kick_threshold_shift | 1 mV     | 0.05 (d) |          | 0.20 (a)  | 11.66 (a)| see notes | pending |
 | sink_pole            | 40 MHz   | 68.5 (c) | 55.4 (c) | 83.3 (c)  | 79.8 (c) | schematic | met (c) |
 | scres_error          | 10 %     | 0.6 (c)  | 9.1 (c)  | 6.1 (c)   | 6.7 (c)  | schematic | met (c) |
