@@ -93,8 +93,9 @@ def offset_shift(folder, offset_free=False):
         raise HaadexError(f"trim LSB of {lsb} mV")
     codes = 0 if offset_free else math.ceil((TRIMMED_OFFSET_MV + estimate.shift_mv) / lsb)
     shift = Shift(balance, lsb, estimate.shift_mv, codes)
-    for sign in (1, -1):
-        shift.params(sign)
+
+    # both shifted codes inside the trim range, before any receiver run
+    shift.params()
     return shift
 
 
