@@ -16,9 +16,7 @@ from . import pattern as pat
 from .waveform import HaadexError, read, spice_number
 
 ERRORS_DECK = spice.ROOT / "benches" / "errors.sp"
-START_DECK  = spice.ROOT / "benches" / "start.sp"
 TITLE       = "Haadex receiver on the bit pattern"
-START_TITLE = "Haadex start state of the loop"
 
 TRIMMED_OFFSET_MV = 4.0     # the specification's trimmed offset
 PARALLEL_RUNS     = 3
@@ -103,91 +101,14 @@ def offset_shift(folder, offset_free=False):
 # Runs
 # ----------------------------------------------------------------------------
 
-CHECK_PERIOD = (pat.boundary(pat.IDLE_BITS + pat.RUN // 2) + pat.PERIOD,
-                pat.boundary(pat.IDLE_BITS + pat.RUN // 2) + 2 * pat.PERIOD)
-CHECK_WINDOW = 2e-9         # half width of the vin means at both ends
-SECANT_RANGE = 3.0          # secant slope trusted within this factor of the open-loop one
-CHECK_ROUNDS = 2
-
-
-def start_drift(record):
-    """vin's drift over the checked pattern period, between equal pattern phases."""
-    start, stop = CHECK_PERIOD
-    first = record.mean("vin", start - CHECK_WINDOW, start + CHECK_WINDOW)
-    last = record.mean("vin", stop - CHECK_WINDOW, stop + CHECK_WINDOW)
-    return last - first
-
-
-def start_move(history, slope):
-    """Move of the voltage across Cz that stops the drift of the last (across, drift) check."""
-    model = slope * pat.PERIOD / noise.C_VIN
-    gain = model
-    if len(history) > 1 and history[-1][0] != history[-2][0]:
-        (across_before, drift_before), (across, drift) = history[-2:]
-        secant = (drift - drift_before) / (across - across_before)
-        if 1 / SECANT_RANGE < secant / model < SECANT_RANGE:
-            gain = secant
-    return -history[-1][1] / gain
-
-
-def refine_start(folder, swing_ua, mean, codes, start, slope):
-    """Closed-loop check runs of the second pattern period, each moving the start.
-
-    The open-loop probe sees neither the pattern's swing nor the first clock
-    edges, which move both plates of Cz until the bottom plate reaches its
-    clocked level, and vin opens a few tens of mV while they do. Each check
-    therefore puts the bottom plate where the last check left it, with the
-    voltage across Cz kept, and moves the control node to stop vin's drift
-    over the period: the first move from the open-loop slope, later moves by
-    secant steps on the drift. vin itself starts higher or lower by the
-    level that it lost before the pattern began.
-    """
-    stop = CHECK_PERIOD[1] + 2 * CHECK_WINDOW
-    target = float(start["hold_init"])
-    history = []
-    for number in range(CHECK_ROUNDS):
-        extra = dict(start, run_stop=f"{stop * 1e9:.3f}n")
-        record, _ = error_run(Path(folder) / f"check{number}", swing_ua, mean, codes, extra)
-        ctrl, zero = float(start["ctrl_init"]), float(start["zero_init"])
-        drift = start_drift(record)
-        history.append((ctrl - zero, drift))
-        move = start_move(history, slope)
-        settled_zero = record.mean("xrx.xloop.zero", *CHECK_PERIOD)
-        # vin's level at the end of the idle lead-in, taking the period before as drifting alike
-        level = record.mean("vin", *CHECK_PERIOD) - 1.5 * drift
-        print(f"* start check {number}: vin drift {drift * 1e3:.2f} mV a period, "
-              f"level {(level - target) * 1e3:+.2f} mV, bottom plate {(settled_zero - zero) * 1e3:+.3f} mV, "
-              f"across Cz {move * 1e3:+.3f} mV")
-        start = dict(start, zero_init=f"{settled_zero:.6f}",
-                     ctrl_init=f"{settled_zero + ctrl - zero + move:.6f}",
-                     hold_init=f"{float(start['hold_init']) + target - level:.6f}")
-    return start
-
-
-def start_state(folder, mean, codes):
-    """Loop state at the mean light from the open-loop probe of benches/start.sp."""
-    params = {"imean": mean, "iswing": "0"}
-    params.update(codes)
-    figures = spice.run(folder, START_TITLE, spice.deck_body(START_DECK), params, minutes=10)
-    for name in ("ctrl_start_v", "zero_start_v", "floor_start_v", "gs_start_v", "gn_start_v", "gp_start_v",
-                 "vin_op_v", "slope_s"):
-        if name not in figures:
-            raise HaadexError(f"{folder}: the start probe printed no {name}")
-    if figures["slope_s"] >= 0:
-        raise HaadexError(f"{folder}: the held current rises with the control voltage "
-                          f"({figures['slope_s']:.3g} S), the sink does not respond")
-    start = {f"{name}_init": f"{figures[name + '_start_v']:.6f}"
-             for name in ("ctrl", "zero", "floor", "gs", "gn", "gp")}
-    start["hold_init"] = f"{figures['vin_op_v']:.6f}"
-    return start, figures["slope_s"]
-
-
-def error_run(folder, swing_ua, mean, codes, start, body=None):
-    """One run of the error pattern; returns the record and the deck's figures."""
+def error_run(folder, swing_ua, mean, codes, body=None):
+    """One run of the error pattern from its held lead; returns the record and the deck's figures."""
     params = {"imean": mean, "iswing": f"{swing_ua:.4f}u"}
     params.update(codes)
-    params.update(start)
     figures = spice.run(folder, TITLE, body or spice.deck_body(ERRORS_DECK), params)
+    for name in ("start_residual_ua", "power_uw"):
+        if name not in figures:
+            raise HaadexError(f"{folder}: the error deck printed no {name}")
     return read(Path(folder) / "errors.txt"), figures
 
 
@@ -219,11 +140,10 @@ def errors():
     shift = offset_shift(folder)
     show(shift.report())
     codes = shift.params()
-    start, slope = start_state(folder / "start", mean, codes)
-    start = refine_start(folder / "start", swing, mean, codes, start, slope)
-    record, figures = error_run(folder / "run", swing, mean, codes, start)
+    record, figures = error_run(folder / "run", swing, mean, codes)
     first, second = half_errors(record)
-    show({"errors_first_half": first, "errors_second_half": second, "power_uw": figures["power_uw"]})
+    show({"start_residual_ua": figures["start_residual_ua"], "errors_first_half": first,
+          "errors_second_half": second, "power_uw": figures["power_uw"]})
     show(post.errors_figures(record, corner_vdd(), swing * 1e-6))
 
 
@@ -256,14 +176,11 @@ def sensitivity(offset_free=False):
     shift = offset_shift(folder, offset_free)
     show(shift.report())
     codes = shift.params()
-    start, slope = start_state(folder / "start", SENS_MEAN, codes)
-    start = refine_start(folder / "start", SENS_SWING_UA, SENS_MEAN, codes, start, slope)
-
-    record, figures = error_run(folder / "swing_6u", SENS_SWING_UA, SENS_MEAN, codes, start)
+    record, figures = error_run(folder / "swing_6u", SENS_SWING_UA, SENS_MEAN, codes)
     count = biterrors.count(record, corner_vdd()).count
     first, second = half_errors(record)
-    show({"errors_6u": count, "errors_6u_first_half": first, "errors_6u_second_half": second,
-          "power_uw": figures["power_uw"]})
+    show({"start_residual_ua": figures["start_residual_ua"], "errors_6u": count,
+          "errors_6u_first_half": first, "errors_6u_second_half": second, "power_uw": figures["power_uw"]})
 
     # smallest error-free swing, three trial swings a round
     failing, passing = (0.0, SENS_SWING_UA) if count == 0 else (SENS_SWING_UA, SENS_CEILING_UA)
@@ -273,7 +190,7 @@ def sensitivity(offset_free=False):
         if found and passing - failing <= SENS_RESOLUTION * passing:
             break
         swings = trial_swings(failing, passing, estimate, number == 0)
-        jobs = [(error_run, folder / f"round{number}_{index}", swing, SENS_MEAN, codes, start)
+        jobs = [(error_run, folder / f"round{number}_{index}", swing, SENS_MEAN, codes)
                 for index, swing in enumerate(swings)]
         results = [(swing, biterrors.count(run_record, corner_vdd()).count)
                    for swing, (run_record, _) in zip(swings, parallel(jobs))]
@@ -304,11 +221,7 @@ def clock_latency():
     codes = Shift(0, 1.0, 0.0, 0).params()
     means = []
     for mean in LATENCY_MEANS:
-        start, slope = start_state(folder / f"start_{mean}", mean, codes)
-        start = refine_start(folder / f"start_{mean}", spice_number(LATENCY_SWING) * 1e6, mean, codes,
-                             start, slope)
-        record, _ = error_run(folder / f"mean_{mean}", spice_number(LATENCY_SWING) * 1e6, mean, codes,
-                              start, body)
+        record, _ = error_run(folder / f"mean_{mean}", spice_number(LATENCY_SWING) * 1e6, mean, codes, body)
         value = latency.mean_latency_ps(record, corner_vdd(), pat.LATENCY)
         print(f"latency_{mean}_ps = {value:.6g}")
         means.append(value)

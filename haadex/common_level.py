@@ -18,6 +18,7 @@ PHOTODIODE  = 420e-15
 HOLD_NODES  = ("xrx.xcore.v1", "xrx.xcore.v2")
 EDGE_NODES  = {"d1": ("xrx.phi1_b", "xrx.lat1"), "d2": ("xrx.phi2_b", "xrx.lat2")}
 EDGE_SEARCH = 1e-9          # window for a corner's edges after the nominal hold edge
+LAT_START   = 0.1           # of the rail, where the comparator clock starts to rise
 
 
 class RecordRefused(HaadexError):
@@ -115,15 +116,16 @@ def rising_edge(record, name, start, level):
 
 
 def sample_time(record, index, rail):
-    """Midway between the hold phase's edge and the comparator clock's, at this corner.
+    """Where the comparator clock starts to rise after the hold edge, at this corner.
 
-    The step is read after the sampler has let go and before the evaluating
-    amplifier kicks the held nodes, and both edges move with the corner.
+    The step is read when the amplifier starts to evaluate, before its kick.
+    The drawn sampler's hold nodes are still settling from the hold edge's
+    feedthrough for about 100 ps, so a point midway between the hold edge and
+    the comparator clock read them tens of mV off.
     """
     phase, lat = EDGE_NODES[pat.output(index)]
     held = rising_edge(record, phase, pat.end_time(index) - EDGE_SEARCH / 2, rail / 2)
-    fired = rising_edge(record, lat, held, rail / 2)
-    return (held + fired) / 2
+    return rising_edge(record, lat, held, LAT_START * rail)
 
 
 def steps(record, pattern=pat.ERRORS, nodes=HOLD_NODES):

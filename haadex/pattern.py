@@ -21,6 +21,7 @@ T0           = CLOCK_EDGE + HOLD_DELAY
 
 RUN          = 8
 PERIOD       = 2 * RUN * T_BIT
+LEAD_BITS    = 80           # vin held at vset while the bench sets the loop's start
 IDLE_BITS    = 2
 PREAMBLE     = [+1] * (RUN // 2) + ([-1] * RUN + [+1] * RUN) * 3
 
@@ -103,9 +104,14 @@ class Pattern:
         return [run for run in runs if len(run) == RUN]
 
 
+def release_time():
+    """End of the held lead, one bit before the first free hold edge."""
+    return boundary(LEAD_BITS) - T_BIT / 2
+
+
 def build(counted_bits, inserted_after=None, source="vpat", node="pat"):
-    """Idle, preamble, counted alternating runs (with an optional idle bit), idle."""
-    symbols = [0] * IDLE_BITS + PREAMBLE
+    """Held lead, idle, preamble, counted alternating runs (with an optional idle bit), idle."""
+    symbols = [0] * (LEAD_BITS + IDLE_BITS) + PREAMBLE
     counted = [False] * len(symbols)
     for number in range(counted_bits):
         if number == inserted_after:
@@ -155,6 +161,8 @@ def include_text(pattern):
     ]
     # Vectors for the control section (tran, meas)
     times = [
+        f".param release={nanoseconds(release_time())}",
+        f".csparam release_at={nanoseconds(release_time())}",
         f".csparam pattern_stop={nanoseconds(pattern.stop_time)}",
         f".csparam counted_start={nanoseconds(boundary(pattern.first_counted))}",
         f".csparam counted_stop={nanoseconds(end_time(pattern.last_counted))}",

@@ -97,6 +97,6 @@ def test_garbled_file_fails(clean, tmp_path):
 
 def test_sample_times_follow_the_hold_edges():
     times = np.array(biterrors.sample_times())
-    assert times[0] == pytest.approx(pat.boundary(55) + 2e-9)
+    assert times[0] == pytest.approx(pat.boundary(135) + 2e-9)
     assert np.all(np.diff(times) >= 2e-9 - 1e-15)
     assert times[100] - times[99] == pytest.approx(4e-9)

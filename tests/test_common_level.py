@@ -15,14 +15,14 @@ START, STOP = common_level.counted_window()
 
 
 def level_record(vin_of_time, time=None):
-    time = np.arange(0.0, 520e-9, 0.05e-9) if time is None else time
+    time = np.arange(0.0, 680e-9, 0.05e-9) if time is None else time
     return Waveform(time, {"vin": vin_of_time(time), "vset": np.full_like(time, VSET)})
 
 
 def triangle(time):
     """The pattern's own triangle, +1 at the window start and flat over the idle bit."""
     points = pat.pwl_points(pat.ERRORS)
-    fine = np.arange(0.0, 520e-9, 0.01e-9)
+    fine = np.arange(0.0, 680e-9, 0.01e-9)
     symbol = np.interp(fine, *zip(*points))
     integral = np.concatenate(([0.0], np.cumsum((symbol[1:] + symbol[:-1]) / 2 * np.diff(fine))))
     return np.interp(time, fine, integral) / (pat.RUN // 2 * pat.T_BIT)
@@ -36,8 +36,8 @@ IDLE_SHIFT = pat.T_BIT      # groups after the idle bit end one bit later
 # ----------------------------------------------------------------------------
 
 def test_counted_window():
-    assert START == pytest.approx(109.05e-9)
-    assert STOP == pytest.approx(511.05e-9)
+    assert START == pytest.approx(269.05e-9)
+    assert STOP == pytest.approx(671.05e-9)
 
 
 @pytest.mark.parametrize("offset", [0.020, -0.020, 0.040])
@@ -54,7 +54,7 @@ def test_triangle_mean(offset):
 def test_square_wave_on_an_uneven_grid():
     # 0.95 V over the first 4 counted bits of each period, 0.80 V after, sampled densely while high
     firsts = [index for group in common_level.period_groups() for index in group[:4]]
-    coarse = np.arange(0.0, 520e-9, 1e-9)
+    coarse = np.arange(0.0, 680e-9, 1e-9)
     dense = np.concatenate([np.arange(pat.boundary(index), pat.end_time(index), 0.05e-9) for index in firsts])
     time = np.unique(np.concatenate((coarse, dense, [pat.boundary(i) for i in firsts],
                                      [pat.end_time(i) for i in firsts])))
@@ -115,11 +115,11 @@ def test_excursion_before_the_window_is_not_counted():
 
 def test_truncated_record_fails():
     with pytest.raises(WaveformError, match="truncated"):
-        common_level.measure(level_record(lambda t: VSET + 0 * t, np.arange(0.0, 500e-9, 0.1e-9)))
+        common_level.measure(level_record(lambda t: VSET + 0 * t, np.arange(0.0, 660e-9, 0.1e-9)))
 
 
 def test_missing_vset_fails():
-    time = np.arange(0.0, 520e-9, 0.1e-9)
+    time = np.arange(0.0, 680e-9, 0.1e-9)
     with pytest.raises(WaveformError, match="no column vset"):
         common_level.measure(Waveform(time, {"vin": np.full_like(time, VSET)}))
 
@@ -148,9 +148,9 @@ def ideal():
 def test_step_signs_follow_the_bits(ideal):
     steps = common_level.steps(ideal)
     step = ISWING * pat.T_BIT / CAPACITOR
-    assert steps[55] == pytest.approx(-step, rel=1e-3)
-    assert steps[63] == pytest.approx(step, rel=1e-3)
-    assert steps[54] == pytest.approx(-step * (1 - 12.5e-3), rel=1e-3)
+    assert steps[135] == pytest.approx(-step, rel=1e-3)
+    assert steps[143] == pytest.approx(step, rel=1e-3)
+    assert steps[134] == pytest.approx(-step * (1 - 12.5e-3), rel=1e-3)
 
 
 @pytest.mark.parametrize("capacitor, expected", [(490e-15, 70.0), (560e-15, 140.0), (980e-15, 560.0)])
@@ -193,7 +193,7 @@ def test_flat_hold_nodes_fail(ideal):
 
 def test_truncated_hold_nodes_fail():
     with pytest.raises(WaveformError, match="truncated"):
-        common_level.steps(errors_record(stop=400e-9))
+        common_level.steps(errors_record(stop=560e-9))
 
 
 @pytest.mark.parametrize("delay", [0.2e-9, 0.35e-9])
@@ -201,8 +201,8 @@ def test_steps_follow_a_late_hold_edge(delay):
     # At the slow corners the hold edge comes later, and a fixed sample point reads a tracking node
     late = common_level.steps(errors_record(edge_delay=delay))
     step = ISWING * pat.T_BIT / CAPACITOR
-    assert late[55] == pytest.approx(-step, rel=2e-3)
-    assert late[63] == pytest.approx(step, rel=2e-3)
+    assert late[135] == pytest.approx(-step, rel=2e-3)
+    assert late[143] == pytest.approx(step, rel=2e-3)
 
 
 def test_missing_comparator_clock_fails(ideal):

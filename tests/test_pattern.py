@@ -15,21 +15,21 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_errors_sequence():
     symbols = pat.ERRORS.symbols
-    assert len(symbols) == 2 + 52 + 200 + 1 + 2
-    assert symbols[:2] == (0, 0)
-    assert symbols[2:6] == (1, 1, 1, 1)
-    assert symbols[6:22] == (-1,) * 8 + (1,) * 8
+    assert len(symbols) == 80 + 2 + 52 + 200 + 1 + 2
+    assert symbols[:82] == (0,) * 82
+    assert symbols[82:86] == (1, 1, 1, 1)
+    assert symbols[86:102] == (-1,) * 8 + (1,) * 8
     assert symbols[-2:] == (0, 0)
-    assert pat.ERRORS.first_counted == 54
+    assert pat.ERRORS.first_counted == 134
     assert len(pat.ERRORS.counted_indices) == 200
 
 
 def test_inserted_bit_continues_the_run():
     pattern = pat.ERRORS
-    inserted = [index for index in range(2, len(pattern.symbols) - 2) if pattern.symbols[index] == 0]
-    assert inserted == [154]
-    assert not pattern.counted[154]
-    assert pattern.symbols[150:159] == (-1,) * 4 + (0,) + (-1,) * 4
+    inserted = [index for index in range(82, len(pattern.symbols) - 2) if pattern.symbols[index] == 0]
+    assert inserted == [234]
+    assert not pattern.counted[234]
+    assert pattern.symbols[230:239] == (-1,) * 4 + (0,) + (-1,) * 4
     assert pattern.bits[96:104] == [0] * 8
     assert pattern.bits[104:112] == [1] * 8
 
@@ -46,27 +46,27 @@ def test_bit_timing():
     assert pat.end_time(0) == pytest.approx(3.05e-9)
     assert pat.output(0) == "d1"
     assert pat.output(1) == "d2"
-    assert pat.end_time(pat.ERRORS.last_counted) == pytest.approx(511.05e-9)
-    assert pat.ERRORS.stop_time == pytest.approx(515.05e-9)
+    assert pat.end_time(pat.ERRORS.last_counted) == pytest.approx(671.05e-9)
+    assert pat.ERRORS.stop_time == pytest.approx(675.05e-9)
 
 
 def test_latency_sequence():
     pattern = pat.LATENCY
-    assert len(pattern.symbols) == 2 + 52 + 32 + 2
+    assert len(pattern.symbols) == 80 + 2 + 52 + 32 + 2
     assert pattern.bits == ([0] * 8 + [1] * 8) * 2
-    assert 0 not in pattern.symbols[2:-2]
+    assert 0 not in pattern.symbols[82:-2]
 
 
 def test_charge_time_matches_the_pwl():
     points = np.array(pat.pwl_points(pat.ERRORS))
-    for index in (2, 5, 6, 7, 54, 61, 62, 153, 154, 155, 254, 255):
+    for index in (82, 85, 86, 87, 134, 141, 142, 233, 234, 235, 334, 335):
         start, stop = pat.boundary(index), pat.end_time(index)
         times = np.concatenate(([start], points[(points[:, 0] > start) & (points[:, 0] < stop), 0], [stop]))
         values = np.interp(times, points[:, 0], points[:, 1])
         expected = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)
         assert pat.ERRORS.charge_time(index) == pytest.approx(expected, abs=1e-16)
-    assert pat.ERRORS.charge_time(54) == pytest.approx(-(2e-9 - 25e-12))
-    assert pat.ERRORS.charge_time(55) == pytest.approx(-2e-9)
+    assert pat.ERRORS.charge_time(134) == pytest.approx(-(2e-9 - 25e-12))
+    assert pat.ERRORS.charge_time(135) == pytest.approx(-2e-9)
 
 
 def test_pwl_points_follow_the_boundaries():
@@ -74,8 +74,8 @@ def test_pwl_points_follow_the_boundaries():
     times = [time for time, _ in points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert {level for _, level in points} == {-1, 0, 1}
-    assert points[1] == (pytest.approx(5.0e-9), 0)
-    assert points[2] == (pytest.approx(5.1e-9), 1)
+    assert points[1] == (pytest.approx(165.0e-9), 0)
+    assert points[2] == (pytest.approx(165.1e-9), 1)
 
 
 @pytest.mark.parametrize("pattern, name", [(pat.ERRORS, "pattern.inc"), (pat.LATENCY, "pattern_latency.inc")])
@@ -91,13 +91,15 @@ def test_check_finds_a_stale_include(tmp_path):
     assert pat.stale(tmp_path) == []
     assert pat.main(["--check", str(tmp_path)]) == 0
     path = tmp_path / "pattern.inc"
-    path.write_text(path.read_text().replace("515.05n", "515.2n"))
+    path.write_text(path.read_text().replace("675.05n", "675.2n"))
     assert pat.stale(tmp_path) == ["pattern.inc"]
     assert pat.main(["--check", str(tmp_path)]) == 1
 
 
 def test_include_gives_the_control_section_its_times():
     text = pat.include_text(pat.ERRORS)
-    assert ".csparam pattern_stop=515.05n" in text
-    assert ".csparam counted_start=109.05n" in text
-    assert ".csparam counted_stop=511.05n" in text
+    assert ".csparam pattern_stop=675.05n" in text
+    assert ".csparam counted_start=269.05n" in text
+    assert ".csparam counted_stop=671.05n" in text
+    assert ".param release=160.05n" in text
+    assert ".csparam release_at=160.05n" in text

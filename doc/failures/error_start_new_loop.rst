@@ -29,16 +29,36 @@ the record to recover.
 3 Fix
 -----
 
-Not fixed in this revision. The level correction is to go, leaving vin at
-its operating point and moving only the voltage across Cz, and the
-slow_cold probe needs an operating point that converges with the
-reference's nodes set. A run at typ with the level correction removed was
-started and stopped unfinished, so neither change is shown yet, and the
-error rows stay pending.
+The separate start probe and the closed-loop checks are gone. Every error
+run now starts with a 160 ns lead in the same transient: vin is held at
+vset through a bench switch, and a bench servo charges Cz (into ctrl, out
+of zero) with the held current, so the sink meets the mean light while the
+SC resistor, the constant-gm reference, the hold nodes and the sense
+amplifiers all run into their clocked state. At release the switch opens
+and the servo carries no current, and the pattern starts without a second
+operating point. The only operating point is taken with vin held, which
+converges at slow_cold.
 
-4 Run
------
+A check run at typ and 10 uA showed the cause of the old start's error.
+From the clocked probe's state, a new operating point with .ic on the loop
+nodes lets ctrl and zero dip together by about 4 mV in the first 10 ns, so
+the sink falls short by about 4 uA and vin takes 42 fC (65 to 73 mV) before
+the loop can act. Setting the SC resistor's and the reference's capacitor
+nodes as well did not remove the dip.
 
-`signoff sim signoff/rx.toml errors --corner typ --at imean=10u --at
-iswing=8u` on revisions a6799c5 and 74e0078, and the whole CI run of
-74e0078.
+4 Runs
+------
+
+- `signoff sim signoff/rx.toml errors --corner typ --at imean=10u --at
+  iswing=8u` on revisions a6799c5 and 74e0078, and the whole CI run of
+  74e0078 (the failure).
+- The check run above: the errors deck of 74e0078 at typ, 10 uA, run for
+  200 ns with and without the swing, and with the servo lead at gains of
+  0.2 and 0.5. The period means after the lead stayed within -2.6 to
+  +5.2 mV of vset, against +65 mV falling to +2.6 mV over five periods from
+  the old start.
+- With the lead (revision of this note): `signoff sim signoff/rx.toml
+  errors --corner typ --at imean=10u --at iswing=8u` and the same at
+  slow_cold. Both records were accepted, with 0.03 and 0.02 uA of held
+  current left at release, and first and last period means of 0.8562 and
+  0.8550 V (typ) and 0.8536 and 0.8546 V (slow_cold).

@@ -172,13 +172,14 @@ the following.
 2. The `noise` deck gives the .noise estimate (`doc/noise_estimate.rst`),
    and the trim codes of sense amplifiers 1 and 2 are moved up and down from
    balance by 4 mV plus seven sigma of it, converted with the smallest LSB.
-3. `benches/start.sp` finds the clocked loop state with vin held, and two
-   closed-loop checks of the second pattern period move the control
-   voltage and vin's level until vin no longer drifts.
-4. `benches/errors.sp` sends an uncounted preamble of 52 bits and then
-   counts 200 bits of alternating eight-bit runs. One uncounted bit at the
-   mean after the first 100 counted bits moves the run boundaries to the
-   other sense amplifier, and the errors of each half are printed apart.
+3. `benches/errors.sp` holds vin at vset for a 160 ns lead while a bench
+   servo charges Cz with the held current, so every clocked node of the
+   receiver reaches its own state with the sink at the mean light. At
+   release the switch opens and the servo stops.
+4. The deck then sends an uncounted preamble of 52 bits and counts 200 bits
+   of alternating eight-bit runs. One uncounted bit at the mean after the
+   first 100 counted bits moves the run boundaries to the other sense
+   amplifier, and the errors of each half are printed apart.
 
 The common-level meter refuses a record whose vin leaves 0.69 to 1.01 V or
 whose period means (16 counted bits each) span more than 10 mV. The loop
