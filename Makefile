@@ -8,7 +8,7 @@ OUTSIDE := runs/outside_ci.toml
 RECORDS := build/runs
 
 .PHONY: all build test pytest signoff typ-run plot-deps pattern layout lock clean \
-        sensitivity-offset-free offset-seeds crossings
+        sensitivity-offset-free offset-seeds crossings logic flow
 
 all: test
 
@@ -66,6 +66,13 @@ crossings: build
 	        signoff sim $(OUTSIDE) $$bench --corner $$corner --out build/signoff/crossing_$$bench; \
 	    done; \
 	done | tee $(RECORDS)/crossings.txt
+
+# configuration logic: Icarus bench and reset test, then the stock flow
+logic:
+	signoff sim signoff/rx.toml logic --corner typ --out build/signoff/logic
+
+flow:
+	signoff sim signoff/rx.toml flow --corner typ --out build/signoff/flow
 
 # drawn core cells: GDS under build/layout, pictures in doc/plots
 layout:
