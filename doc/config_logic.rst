@@ -182,37 +182,55 @@ The checks are the following.
    bits, d2 for odd bits, 2 ns after the bit's end) and counted over 64
    bits for each code set, after 4 us for the DC loop to settle.
 
-The decision checks of step 6 are listed below. A code pair of (0, 63)
-lowers the amplifier's threshold by 63 LSB (about 26 mV), more than the
-step of about 14 mV that a 4 uA swing leaves on the input node in one bit,
-so that amplifier decides 1 on every bit and misses each 0.
+The decision checks of step 6 and their results are listed below. A code
+pair of (0, 63) lowers the amplifier's threshold by 63 LSB (about 30 mV at
+0.85 V), more than the step of about 14 mV that a 4 uA swing leaves on the
+input node in one bit, so that amplifier decides 1 on every bit and misses
+each 0. The pair (63, 0) raises it by as much, so the amplifier misses each
+1. A far code must give at least 8 errors of its amplifier's 32 bits, and
+every other count must be 0.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 22 36
+   :widths: 20 20 30
 
    * - ``t1a``, ``t1b``
      - ``t2a``, ``t2b``
-     - Expected errors (amplifier 1, amplifier 2)
+     - Errors of amplifiers 1 and 2
    * - 32, 32
      - 32, 32
      - 0, 0
    * - 0, 63
      - 32, 32
-     - at least 8 of 32, 0
+     - 16, 0
    * - 32, 32
      - 32, 32
      - 0, 0
    * - 32, 32
      - 63, 0
-     - 0, at least 8 of 32
+     - 0, 16
    * - 32, 32
      - 32, 32
      - 0, 0
 
-The bench has not yet run on the receiver model, which is not in the
-project yet. Its checks were tried only against a scratch real-number
-receiver outside the project, which is no result of this datasheet.
+These counts and the figures below come from ``signoff sim signoff/rx.toml
+logic --corner typ --out build/signoff/logic`` on revision bbf333b, with the
+receiver model of revision 56ca682 in ``model/rx_model.sv``. The run took
+3.4 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14
+
+   * - Figure
+     - Value
+     - Limit
+   * - ``failures`` (of 151 checks)
+     - 0
+     - 0
+   * - ``unknown_outputs`` (of 26 bits)
+     - 0
+     - 0
 
 6 Reset test
 ============
@@ -222,8 +240,7 @@ drives ``rst_n`` from unknown to low with the clock stopped and ``sdi``
 unknown, starts the clock, releases reset, and looks at every output bit of
 ``rx_config`` at each of these three points. It prints
 ``unknown_outputs``, the number of output bits (out of 26) that were x or z
-at any look. It has not run in the ``logic`` bench yet, because that bench
-stops when the model is missing.
+at any look. Its result is in the table of section 5.
 
 7 Physical design
 =================
@@ -310,4 +327,8 @@ take 4551 um2 (39 % of the core).
 saturate at nine instead of ten. The count then leaves reset at nine, so
 the first edge after reset writes zero to ``t1a``, and a long frame or one
 that reset ends halfway writes its last nine bits. The fault is aimed at
-the ``logic_failures`` row.
+the ``logic_failures`` row. ``python3 -m haadex.logic`` on a patched copy of
+revision bbf333b with the model of revision 56ca682 printed ``failures = 9``.
+The check after reset fails, the ten-bit frame writes ``t2a``, which stays
+wrong through the next two checks, and the frame across the end of reset
+writes ``t1b``, which stays wrong through the next four.
