@@ -70,3 +70,26 @@ At typ, `signoff sim signoff/rx.toml noise --corner typ` on revision
      - 1.33
      - 9.30
      - 0.957
+
+On the revised loop and the drawn core, `signoff sim signoff/rx.toml noise
+--corner typ` on commit 86cac75 printed the figures below. The sink's term
+grew with the revised loop's V-to-I stage, whose gain of about 1.1 mA/V
+carries the noise of its input device and resistor into the 1:3 mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - hold_mv
+     - sense_mv
+     - sink_mv
+     - shot_mv
+     - sigma_mv
+     - shift_mv
+     - rsil_ratio
+   * - 0.446
+     - 0.555
+     - 1.442
+     - 0.406
+     - 1.72
+     - 12.02
+     - 0.957
