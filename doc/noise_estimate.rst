@@ -73,8 +73,9 @@ At typ, `signoff sim signoff/rx.toml noise --corner typ` on revision
 
 On the revised loop and the drawn core, `signoff sim signoff/rx.toml noise
 --corner typ` on commit 86cac75 printed the figures below. The sink's term
-grew with the revised loop's V-to-I stage, whose gain of about 1.1 mA/V
-carries the noise of its input device and resistor into the 1:3 mirror.
+grew with the revised loop's V-to-I stage. Its gain from ctrl to the sink
+is about 1.1 mA/V, and the noise of its input device and resistor passes
+through the 1:3 mirror.
 
 .. list-table::
    :header-rows: 1
