@@ -45,3 +45,34 @@ At this crossing the up clamp itself still conducts about 0.1 uA at
 balance and about 1 to 2 uA at vin = vset + 0.12 V (the edge of an 8 uA
 run), which the boost's replica takes off the feed but which loads vin
 during long runs; the error bench at the crossing is still to be run.
+
+Error and noise benches at the crossings
+========================================
+
+The error bench (8 uA of swing at 10 and 150 uA of mean) and the noise
+bench ran at the three crossings with
+
+    signoff sim runs/outside_ci.toml errors --corner fast_hot_low,slow_bcs,fast_wcs -j 3
+    signoff sim runs/outside_ci.toml noise --corner fast_hot_low,slow_bcs,fast_wcs -j 3
+
+on commit 86cac75, with the drawn and extracted core and the trim codes
+moved off balance by 4 mV plus seven sigma of each crossing's own noise
+estimate. Every record was accepted. The table below gives the figures.
+
+==============  ===========  =====  ==========  ===========  ============  ==========
+Crossing        Noise shift  Shift  Errors      Errors       node_mean     last_step
+                (mV)         (LSB)  at 10 uA    at 150 uA    (mV)          ratio
+==============  ===========  =====  ==========  ===========  ============  ==========
+fast_hot_low    14.63        40     43          43           9.96 / 6.69   0.90 / 0.86
+slow_bcs        13.59        41     22          31           2.69 / 1.55   0.98 / 0.95
+fast_wcs        11.34        40     6           5            6.59 / 6.29   1.16 / 0.95
+==============  ===========  =====  ==========  ===========  ============  ==========
+
+The loop holds vin's mean within 10 mV of vset at every crossing, and the
+last bit of a run keeps at least 0.86 of the run's mean step. The receiver
+makes errors at every crossing, as it does at the four CI corners
+(doc/attempts/errors_attempt_3.rst). They are worst at ff, 1.08 V and
+125 C, where the sense amplifier's own noise over its 121 ps window
+doubles (1.14 mV rms against 0.56 mV at typ) and the shift grows to
+19.0 mV. The crossings are listed under `crossings` in `signoff/pending`
+until the error rows are met.
