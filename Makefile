@@ -8,7 +8,7 @@ OUTSIDE := runs/outside_ci.toml
 RECORDS := build/runs
 
 .PHONY: all build test pytest signoff typ-run plot-deps pattern layout lock clean \
-        sensitivity-offset-free offset-seeds crossings
+        sensitivity-offset-free offset-seeds crossings model-ber
 
 all: test
 
@@ -66,6 +66,17 @@ crossings: build
 	        signoff sim $(OUTSIDE) $$bench --corner $$corner --out build/signoff/crossing_$$bench; \
 	    done; \
 	done | tee $(RECORDS)/crossings.txt
+
+# The model bench at typ gives the parameters, and the model then counts 1e5
+# bits a point against swing with the noise term on (doc/model.rst).
+MODEL_RUN := build/signoff/model
+
+model-ber: build plot-deps
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/rx.toml model --corner typ --out $(MODEL_RUN) > $(RECORDS)/model.txt; \
+	    status=$$?; cat $(RECORDS)/model.txt; exit $$status
+	$(PYTHON) -m haadex.model ber $(MODEL_RUN)/spec/model/typ/model build/model_ber > $(RECORDS)/model_ber.txt; \
+	    status=$$?; cat $(RECORDS)/model_ber.txt; exit $$status
 
 # drawn core cells: GDS under build/layout, pictures in doc/plots
 layout:

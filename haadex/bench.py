@@ -64,6 +64,7 @@ class Shift:
     lsb_mv: float           # smallest LSB over the input range at this corner
     noise_mv: float         # seven sigma of the .noise estimate
     codes: int
+    lsb_levels: dict = None # LSB at each input level, mV
 
     @property
     def shift_mv(self):
@@ -87,12 +88,13 @@ def offset_shift(folder, offset_free=False):
     """Balance code, LSB and the code shift of 4 mV plus seven sigma of noise."""
     folder = Path(folder)
     balance = comparator.balance_code(folder)
-    lsb = min(comparator.lsb_mv(folder, shift=balance).values())
+    levels = comparator.lsb_mv(folder, shift=balance)
+    lsb = min(levels.values())
     estimate = noise.estimate(folder / "noise", corner_temp())
     if lsb <= 0:
         raise HaadexError(f"trim LSB of {lsb} mV")
     codes = 0 if offset_free else math.ceil((TRIMMED_OFFSET_MV + estimate.shift_mv) / lsb)
-    shift = Shift(balance, lsb, estimate.shift_mv, codes)
+    shift = Shift(balance, lsb, estimate.shift_mv, codes, levels)
 
     # both shifted codes inside the trim range, before any receiver run
     shift.params()

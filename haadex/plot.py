@@ -35,3 +35,31 @@ def decisions(record, target, supply=1.2, title=None, start=None, stop=None):
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
     plt.close(figure)
+
+
+def ber(results, target, title=None):
+    """Bit-error rate against swing, one line a mean; a point without errors is drawn at 1/bits."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.8), dpi=100)
+    for mean in sorted({result["mean_ua"] for result in results}):
+        points = sorted((result["swing_ua"], result["errors"], result["bits"])
+                        for result in results if result["mean_ua"] == mean)
+        swings = [swing for swing, _, _ in points]
+        rates = [max(errors, 1) / bits for _, errors, bits in points]
+        line, = axis.semilogy(swings, rates, marker="o", linewidth=1, label=f"{mean:g} uA mean")
+        empty = [(swing, 1 / bits) for swing, errors, bits in points if errors == 0]
+        if empty:
+            axis.semilogy(*zip(*empty), linestyle="none", marker="v", color=line.get_color())
+    axis.set_xlabel("swing (uA)")
+    axis.set_ylabel("bit-error rate (none: 1/bits, triangles)")
+    if title:
+        axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+    plt.close(figure)
