@@ -305,7 +305,7 @@ def compile_model(folder, values):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise HaadexError(f"{tool} is not installed (Icarus Verilog runs the model)")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / PARAMETERS).write_text(include_text(values))
     target = folder / "rx_model.vvp"
