@@ -561,8 +561,8 @@ def main(argv):
         elif argv[0] == "ber" and len(argv) == 3:
             results = ber(argv[1], argv[2])
             target = spice.ROOT / "doc" / "plots" / "model_ber.png"
-            ber_plot(results, target, f"Model bit-error rate, {BER_BITS} bits a point, 4 mV offset, "
-                                      f"noise term on:\nmake model-ber")
+            ber_plot(results, target, f"Model bit-error rate, {BER_BITS} bits a point, 4 mV offset, noise term on\n"
+                                      f"(triangles: no error, drawn at 1/bits), make model-ber")
             print(f"plot written to {target.relative_to(spice.ROOT)}")
         else:
             print("usage: python3 -m haadex.model [ber MODEL_FOLDER OUT_FOLDER]", file=sys.stderr)

@@ -47,14 +47,14 @@ def ber(results, target, title=None):
     for mean in sorted({result["mean_ua"] for result in results}):
         points = sorted((result["swing_ua"], result["errors"], result["bits"])
                         for result in results if result["mean_ua"] == mean)
-        swings = [swing for swing, _, _ in points]
-        rates = [max(errors, 1) / bits for _, errors, bits in points]
-        line, = axis.semilogy(swings, rates, marker="o", linewidth=1, label=f"{mean:g} uA mean")
+        counted = [(swing, errors / bits) for swing, errors, bits in points if errors]
+        line, = axis.semilogy(*zip(*counted), marker="o", linewidth=1, label=f"{mean:g} uA mean")
         empty = [(swing, 1 / bits) for swing, errors, bits in points if errors == 0]
         if empty:
-            axis.semilogy(*zip(*empty), linestyle="none", marker="v", color=line.get_color())
+            axis.semilogy(*zip(*empty), linestyle="none", marker="v", markerfacecolor="none",
+                          color=line.get_color())
     axis.set_xlabel("swing (uA)")
-    axis.set_ylabel("bit-error rate (none: 1/bits, triangles)")
+    axis.set_ylabel("bit-error rate")
     if title:
         axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3, which="both")
