@@ -24,7 +24,7 @@ Haadex model loop: sink response to vin on eight-bit runs and a held step
 * ==================================================================
 * The bottom plate of Cz still settles when the control node is let go, so
 * vin stays at vset for 60 ns after the release. It then steps by step_mv
-* for 120 ns and returns to vset for 60 ns, which shows the OTA's lag, the
+* for 120 ns and returns to vset for 100 ns, which shows the OTA's lag, the
 * proportional and integral paths and the offset in small signal. Last, vin
 * ramps as on alternating eight-bit runs of 8 uA on about 570 fF (run_mv a
 * bit), two pattern periods about vset, for the droop over a run.
@@ -36,10 +36,10 @@ xvset   vset  vset_source
 
 vvin    vin   0 pwl(0 0.85 {release+60n} 0.85
 + {release+60.1n}  {0.85+step_mv}  {release+180n} {0.85+step_mv}
-+ {release+180.1n} 0.85            {release+240n} 0.85
-+ {release+248n}   {0.85+4*run_mv} {release+264n} {0.85-4*run_mv}
-+ {release+280n}   {0.85+4*run_mv} {release+296n} {0.85-4*run_mv}
-+ {release+304n}   0.85            {release+310n} 0.85)
++ {release+180.1n} 0.85            {release+280n} 0.85
++ {release+288n}   {0.85+4*run_mv} {release+304n} {0.85-4*run_mv}
++ {release+320n}   {0.85+4*run_mv} {release+336n} {0.85-4*run_mv}
++ {release+344n}   0.85            {release+350n} 0.85)
 vsnk    vin   snk 0
 
 xbias   ibias sabias nbias vdd 0 bias
@@ -86,7 +86,7 @@ echo "ctrl_80u_v = $&point"
 alter vctl dc = $&point
 
 save i(vsnk) v(vin) v(vset)
-tran 100p 510n
+tran 100p 550n
 set wr_vecnames
 set wr_singlescale
 wrdata loop_model.txt v(vin) v(vset) i(vsnk)

@@ -27,15 +27,15 @@ def loop_drive(time):
     """vin - vset as benches/model_loop.sp drives it, from the release."""
     release, run, step = model.RELEASE, 28e-3, 20e-3
     points = [(0, 0), (release + 60e-9, 0), (release + 60.1e-9, step), (release + 180e-9, step),
-              (release + 180.1e-9, 0), (release + 240e-9, 0), (release + 248e-9, 4 * run),
-              (release + 264e-9, -4 * run), (release + 280e-9, 4 * run), (release + 296e-9, -4 * run),
-              (release + 304e-9, 0), (release + 310e-9, 0)]
+              (release + 180.1e-9, 0), (release + 280e-9, 0), (release + 288e-9, 4 * run),
+              (release + 304e-9, -4 * run), (release + 320e-9, 4 * run), (release + 336e-9, -4 * run),
+              (release + 344e-9, 0), (release + 350e-9, 0)]
     return np.interp(time, *zip(*points))
 
 
 def loop_record(proportional=PROPORTIONAL, gain=GAIN, lag=LAG, ripple=0.5e-6):
     """Sink of a type-2 loop with a lag, the drain current of its own capacitance and clock ripple."""
-    time = np.arange(0.0, 510e-9, 20e-12)
+    time = np.arange(0.0, 550e-9, 20e-12)
     error = loop_drive(time)
     slow = model.lagged(time, error, lag)
     sink = 80e-6 + proportional * slow + gain * model.integral(time, slow, model.STEP_SPAN[0])
