@@ -19,43 +19,42 @@ from . import bench, biterrors, common_level, latency, noise, spice
 from . import pattern as pat
 from .waveform import HaadexError, read
 
-LOOP_DECK  = spice.ROOT / "benches" / "model_loop.sp"
-CORE_DECK  = spice.ROOT / "benches" / "model_core.sp"
-THRESHOLD_DECK = spice.ROOT / "benches" / "model_threshold.sp"
-LOOP_TITLE = "Haadex model loop: sink response to vin on eight-bit runs and a held step"
-CORE_TITLE = "Haadex model core: held steps, decisions and latency on eight-bit runs"
+LOOP_DECK       = spice.ROOT / "benches" / "model_loop.sp"
+CORE_DECK       = spice.ROOT / "benches" / "model_core.sp"
+THRESHOLD_DECK  = spice.ROOT / "benches" / "model_threshold.sp"
+LOOP_TITLE      = "Haadex model loop: sink response to vin on eight-bit runs and a held step"
+CORE_TITLE      = "Haadex model core: held steps, decisions and latency on eight-bit runs"
 THRESHOLD_TITLE = "Haadex model threshold: sense amplifier 1 in the core at vset, mid-scale trim"
-SOURCES    = [spice.ROOT / "model" / "rx_model.sv", spice.ROOT / "model" / "rx_model_bench.sv"]
-PARAMETERS = "rx_model_params.svh"
+SOURCES         = [spice.ROOT / "model" / "rx_model.sv", spice.ROOT / "model" / "rx_model_bench.sv"]
+PARAMETERS      = "rx_model_params.svh"
+FIGURES         = "model_figures.json"
 
-VSET        = 0.85
-BLOCK_SWING = 8e-6          # the eight-bit runs of the core and loop decks
-CLOCK_MID   = pat.CLOCK_EDGE + 25e-12   # middle of the bench clock's 50 ps edge
+VSET            = 0.85
+BLOCK_SWING     = 8e-6                      # the eight-bit runs of the core deck
+CLOCK_MID       = pat.CLOCK_EDGE + 25e-12   # middle of the bench clock's 50 ps edge
 
 # loop deck timing, as in benches/model_loop.sp
-RELEASE     = 200e-9
-STEP_SPAN   = (RELEASE + 60e-9, RELEASE + 180e-9)   # the small-signal step of vin
-SETTLE      = 20e-9         # still parts before the step and at its end, each this long
-RECOVER     = 80e-9         # the still part after the return starts this late
-RISE        = (RELEASE + 304e-9, RELEASE + 320e-9)  # a rising eight-bit run
-WINDOW      = 2e-9          # one bit, the sink's ripple period
-LAGS        = tuple(value * 1e-9 for value in range(0, 61))
-FIT_LIMIT   = 0.3           # residual rms over the sink's own spread
+RELEASE         = 200e-9
+STEP_SPAN       = (RELEASE + 60e-9, RELEASE + 180e-9)    # the small-signal step of vin
+SETTLE          = 20e-9                                  # still parts before the step and at its end
+RECOVER         = 80e-9                                  # the still part after the return starts this late
+RISE            = (RELEASE + 304e-9, RELEASE + 320e-9)   # a rising eight-bit run
+WINDOW          = 2e-9                                   # one bit, the sink's ripple period
+LAGS            = tuple(value * 1e-9 for value in range(0, 61))
+FIT_LIMIT       = 0.3                                    # residual rms over the sink's own spread
 
-FIGURES       = "model_figures.json"
-
-BER_BITS      = 100000
-BER_MEANS     = (10e-6, 80e-6, 150e-6)
-BER_SWINGS    = tuple(value * 1e-6 for value in (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0))
-BER_STEP      = 50e-12      # vin is read between steps at the hold edges, so the step may be coarse
-BER_PARALLEL  = 2
-
-SENS_MEAN     = 80e-6
-SENS_START    = 6e-6
-SENS_CEILING  = 20e-6
+SENS_MEAN       = 80e-6
+SENS_START      = 6e-6
+SENS_CEILING    = 20e-6
 SENS_RESOLUTION = 0.05
-FIGURE_SWING  = 8e-6
-MODEL_STEP    = 10e-12
+FIGURE_SWING    = 8e-6
+MODEL_STEP      = 10e-12
+
+BER_BITS        = 100000
+BER_MEANS       = (10e-6, 80e-6, 150e-6)
+BER_SWINGS      = tuple(value * 1e-6 for value in (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0))
+BER_STEP        = 50e-12    # vin is read on its slope at the hold edges, so the step may be coarse
+BER_PARALLEL    = 2
 
 CORE_PATTERN = pat.Pattern(
     symbols=tuple([0] * pat.IDLE_BITS + ([+1] * pat.RUN + [-1] * pat.RUN) * 2 + [0] * pat.IDLE_BITS),
