@@ -175,9 +175,10 @@ non-zero exit and a message.
 
 The figures below were printed by `make model-ber`, whose first step is
 `signoff sim signoff/rx.toml model --corner typ --out build/signoff/model`,
-on revision 56ca682. The make step took 370 s of user CPU time and 4.4
-minutes (`time make model-ber`, layout included). The sampler and sense amplifier were extracted and the other
-blocks schematic.
+on revision 88e2e57. The sampler and the sense amplifier were extracted and
+the other blocks schematic. The bench alone took 387 s of user CPU time
+and 4.3 minutes on revision 4349de2, whose loop deck waited 40 ns less
+after the step's return.
 
 .. list-table::
    :header-rows: 1
@@ -213,16 +214,16 @@ blocks schematic.
      - 1.72 mV
      - noise
    * - loop gain K_I
-     - 17.97 nA/(mV us)
+     - 17.96 nA/(mV us)
      - loop
    * - proportional gain
      - 6.64 uA/V
      - loop
    * - zero, lag
-     - 0.431 MHz, 14 ns
+     - 0.430 MHz, 14 ns
      - loop
    * - fit residual
-     - 0.18 of the sink's spread
+     - 0.17 of the sink's spread
      - loop
    * - droop over a rising run of 8 uA
      - -0.24 uA
@@ -233,7 +234,7 @@ blocks schematic.
 
 The model's own figures from the same run are given below, beside the
 transistors'. The transistors' sensitivity is the 8.6 uA of the last CI
-run (README, section 2).
+run (Haadex optical receiver front end, section 2 Results).
 
 .. list-table::
    :header-rows: 1
@@ -280,16 +281,17 @@ ber build/signoff/model/spec/model/typ/model build/model_ber`, which counts
 1e5 bits of alternating eight-bit runs a point after 64 uncounted bits, at
 means of 10, 80 and 150 uA and swings of 1 to 5 uA. The trim codes are
 moved from the balance code by the specification's 4 mV of trimmed offset
-alone (10 codes, 4.05 mV at the smallest LSB), and the noise term is on,
-with seed 1 to 27 in the order of the table. The step is 50 ps.
+alone (10 codes, 4.05 mV at the smallest LSB), and the noise term is on.
+The step is 50 ps.
 
 The errors counted in 1e5 bits at each point are given below (seeds 1 to
 9 at 10 uA, 10 to 18 at 80 uA and 19 to 27 at 150 uA, rising with the
-swing). The BER step ran on revision fa7266a, whose only change from
-56ca682 is the absolute path of the compiled model: the first `make
-model-ber` on 56ca682 gave the figures of section 3 and then stopped at its
-first bit-error run, because vvp was handed a relative path from another
-folder. It took 12.2 minutes and 1283 s of user CPU time, two runs at a time.
+swing), from `make model-ber` on revision 88e2e57. The whole target took
+13.2 minutes and 1312 s of user CPU time, with two model runs at a time.
+A first `make model-ber` on revision 56ca682 stopped at its first
+bit-error run, because vvp was handed a relative path from another folder.
+The BER step alone on revision fa7266a, with that run's parameters, gave
+the same counts.
 
 .. list-table::
    :header-rows: 1
@@ -359,7 +361,8 @@ doubles, so the loop's proportional gain doubles and its zero halves. The
 fault's entry in `signoff/rx.toml` expects `spec:scres_error` to fail.
 
 `signoff sim signoff/rx.toml scres --corner C` on a patched copy of
-revision 56ca682 gave the following (limit 10 %).
+revision 56ca682 gave the following (limit 10 %), so the row fails at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -375,8 +378,9 @@ revision 56ca682 gave the following (limit 10 %).
      - 68.2
      - 68.3
 
-The model bench on the same patched copy (`signoff sim signoff/rx.toml
-model --corner typ`) moved the figures below.
+The model bench on a patched copy of revision a2f4658 (`signoff sim
+signoff/rx.toml model --corner typ`, 350 s of user CPU time) moved the
+figures below against the product's run of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -386,25 +390,25 @@ model --corner typ`) moved the figures below.
      - Fault
    * - proportional gain
      - 6.64 uA/V
-     - 10.59 uA/V
+     - 10.84 uA/V
    * - loop gain K_I
-     - 17.97 nA/(mV us)
-     - 2.70 nA/(mV us)
+     - 17.96 nA/(mV us)
+     - 0.49 nA/(mV us)
    * - zero
-     - 0.431 MHz
-     - 0.041 MHz
+     - 0.430 MHz
+     - 0.0071 MHz
    * - lag
      - 14 ns
-     - 23 ns
+     - 24 ns
    * - fit residual
-     - 0.18
-     - 0.24
+     - 0.17
+     - 0.20
    * - droop over a rising run
      - -0.24 uA
      - -0.36 uA
    * - model node mean from vset
      - 0.38 mV
-     - 0.11 mV
+     - 0.09 mV
    * - model last-step ratio
      - 0.954
      - 0.957
@@ -412,13 +416,15 @@ model --corner typ`) moved the figures below.
      - 7.09 uA
      - 7.09 uA
 
-The proportional gain rose by 60 % and the zero fell, as the doubled
-resistor makes them. The integral gain should not move, since it is the
-sink's and the OTA's gain over Cz, yet the bench read it 6.7 times lower:
-with the longer lag, the sink has not settled within the 40 ns after the
-step's return that the bench waits, so the retained part is read short.
-The loop acts little within an eight-bit run, so the model's sensitivity
-did not move. The run took 382 s of user CPU time.
+The proportional gain rose by 63 %, as the doubled resistor makes it. The
+integral gain should not move, since it is the sink's and the OTA's gain
+over Cz, yet the bench read it 37 times lower, and the zero with it. With
+the doubled resistor the bottom plate of Cz settles twice as slowly after
+the control node is let go, and the sink still fell by 0.06 uA in the
+16 ns before the step (it was flat in the product's run), so the part that
+the step leaves behind is read short. The loop's integral gain is thus
+only as good as that start, and a faulted loop shows it. The loop acts
+little within an eight-bit run, so the model's sensitivity did not move.
 
 6 What the model leaves out
 ===========================

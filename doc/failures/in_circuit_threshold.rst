@@ -4,10 +4,10 @@ In-circuit threshold apart from the trimmed one
 1 Failure
 ---------
 
-At mid-scale trim, sense amplifier 1 in the drawn core flips at a vin step
-of -4.35 mV between its two hold edges (-4.44 mV as a held difference at
-lat1's rise), where the static offset bench puts the same nominal amplifier
-at about -1.9 mV (balance code -3 at an LSB of 0.48 mV, residue -0.43 mV at
+At mid-scale trim, sense amplifier 1 in the drawn core flips at a held
+difference of -4.35 mV at lat1's rise (-4.08 mV as a vin step between its
+two hold edges), where the static offset bench puts the same nominal
+amplifier at about -1.9 mV (balance code -3 at an LSB of 0.48 mV, residue -0.43 mV at
 0.85 V). The balance code is found statically, so about 2.5 mV of the
 in-circuit threshold is not trimmed away, and it adds to the offset shift of
 every error run on the side of amplifier 1's negative steps.
@@ -33,6 +33,6 @@ a pedestal matched between the two hold nodes, would take it out.
 -----
 
 `signoff sim signoff/rx.toml model --corner typ --out build/signoff/model`
-(through `make model-ber`) on revision 56ca682, the `threshold` run of
+(through `make model-ber`) on revision 88e2e57, the `threshold` run of
 benches/model_threshold.sp, and the `balance` and `lsb` runs of the offset
 bench in the same folder.
