@@ -121,14 +121,16 @@ module rx_model (
         phi2_b = 1'b1;
     end
 
-    // tracking starts a non-overlap after the other node's hold edge
+    // Tracking starts a non-overlap after the other node's hold edge. It is
+    // the default code's at every code, since the duty code moves only the
+    // decision here.
     always @(posedge clk_p) begin
-        #((HOLD_DELAY + nonoverlap({duty1, duty0})) * PS);
+        #((HOLD_DELAY + NONOVERLAP_1) * PS);
         phi1_b = 1'b0;
     end
 
     always @(posedge clk_n) begin
-        #((HOLD_DELAY + nonoverlap({duty1, duty0})) * PS);
+        #((HOLD_DELAY + NONOVERLAP_1) * PS);
         phi2_b = 1'b0;
     end
 
@@ -166,24 +168,24 @@ module rx_model (
         return DECIDE_DELAY + nonoverlap({duty1, duty0}) - NONOVERLAP_1;
     endfunction
 
-    real difference1, difference2;
+    logic decision1, decision2;
 
     always @(posedge phi1_b) begin
         #(decide_delay() * PS);
         lat2 = 1'b0;
         lat1 = 1'b1;
-        difference1 = held1 - held2 + noise();
+        decision1 = held1 - held2 + noise() > threshold(t1a, t1b, (held1 + held2) / 2);
         #((OUTPUT_DELAY - DECIDE_DELAY) * PS);
-        d1 = difference1 > threshold(t1a, t1b, (held1 + held2) / 2);
+        d1 = decision1;
     end
 
     always @(posedge phi2_b) begin
         #(decide_delay() * PS);
         lat1 = 1'b0;
         lat2 = 1'b1;
-        difference2 = held2 - held1 + noise();
+        decision2 = held2 - held1 + noise() > threshold(t2a, t2b, (held1 + held2) / 2);
         #((OUTPUT_DELAY - DECIDE_DELAY) * PS);
-        d2 = difference2 > threshold(t2a, t2b, (held1 + held2) / 2);
+        d2 = decision2;
     end
 
     initial begin
