@@ -338,8 +338,8 @@ the same counts.
      - 0
 
 With the 4 mV offset alone and the noise term on, the model makes no error
-in 1e5 bits from 4.5 uA at every mean. The 4 mV offset is the trim shift;
-the in-circuit threshold of section 3 adds to it on sense amplifier 1.
+in 1e5 bits from 4.5 uA at every mean. The 4 mV offset is the trim shift,
+and the in-circuit threshold of section 3 adds to it on sense amplifier 1.
 
 The plot is `doc/plots/model_ber.png`.
 
@@ -347,7 +347,7 @@ The plot is `doc/plots/model_ber.png`.
 
 The model's parameters do not depend on the mean (the loop's figures come
 from 80 uA), so the three means differ only by their noise seeds. The
-mean's own effects on the transistors (the sink's gain falls by 11 % from
+mean's own effects on the transistors (the sink's gain falls by 9 % from
 10 to 150 uA in the sink_ac bench, and the shot noise grows) are not in
 these curves.
 

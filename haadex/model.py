@@ -24,7 +24,7 @@ CORE_DECK       = spice.ROOT / "benches" / "model_core.sp"
 THRESHOLD_DECK  = spice.ROOT / "benches" / "model_threshold.sp"
 LOOP_TITLE      = "Haadex model loop: sink response to vin on eight-bit runs and a held step"
 CORE_TITLE      = "Haadex model core: held steps, decisions and latency on eight-bit runs"
-THRESHOLD_TITLE = "Haadex model threshold: sense amplifier 1 in the core at vset, mid-scale trim"
+THRESHOLD_TITLE = "Haadex model threshold: the sense amplifiers in the core at vset, mid-scale trim"
 SOURCES         = [spice.ROOT / "model" / "rx_model.sv", spice.ROOT / "model" / "rx_model_bench.sv"]
 PARAMETERS      = "rx_model_params.svh"
 FIGURES         = "model_figures.json"
@@ -42,6 +42,13 @@ RISE            = (RELEASE + 304e-9, RELEASE + 320e-9)   # a rising eight-bit ru
 WINDOW          = 2e-9                                   # one bit, the sink's ripple period
 LAGS            = tuple(value * 1e-9 for value in range(0, 61))
 FIT_LIMIT       = 0.3                                    # residual rms over the sink's own spread
+
+# threshold deck: hold edges of the old and the new node, and the bisection
+EDGES           = {1: ("phi2_b", "phi1_b", "lat1", "o1p", "o1n", 7.5e-9),
+                   2: ("phi1_b", "phi2_b", "lat2", "o2p", "o2n", 9.5e-9)}
+NODES           = {1: ("xc.v2", "xc.v1"), 2: ("xc.v1", "xc.v2")}
+THRESHOLD_SPAN  = 3e-6      # net photocurrent either side of zero
+THRESHOLD_STEPS = 7
 
 SENS_MEAN       = 80e-6
 SENS_START      = 6e-6
@@ -250,6 +257,60 @@ class Threshold:
     kick_v: float           # what the kicks during the decision add, on the held difference
 
 
+def threshold_control(amplifier):
+    """Control lines that bisect the net photocurrent at which one sense amplifier flips.
+
+    The old node holds first and the new node 2 ns later. The threshold is
+    echoed as the vin step between the two hold edges and as the held
+    difference at lat's rise.
+    """
+    old_phase, new_phase, lat, outp, outn, first = EDGES[amplifier]
+    old_node, new_node = NODES[amplifier]
+    new_edge = first + 2e-9
+    read = new_edge + 2.05e-9
+    span = f"{THRESHOLD_SPAN * 1e6:g}u"
+    return f"""
+.control
+save vin cut {old_phase} {new_phase} {lat} {outp} {outn} {old_node} {new_node} vdd
+set lo = -{span}
+set hi = {span}
+repeat {THRESHOLD_STEPS}
+  let mid = ($lo + $hi)/2
+  set midv = "$&mid"
+  alterparam inet = $midv
+  reset
+  tran 5p {(read + 0.05e-9) * 1e9:.2f}n
+  let half = v(vdd)[0]/2
+  set halfv = "$&half"
+  meas tran tl when v({lat})=$halfv rise=1 td={new_edge * 1e9:.1f}n
+  meas tran vnew find v({new_node}) at=$&tl
+  meas tran vold find v({old_node}) at=$&tl
+  meas tran op find v({outp}) at={read * 1e9:.2f}n
+  meas tran on find v({outn}) at={read * 1e9:.2f}n
+  meas tran tc1 when v({new_phase})=v(cut) rise=1 td={new_edge * 1e9:.1f}n
+  meas tran tc2 when v({old_phase})=v(cut) rise=1 td={first * 1e9:.1f}n
+  meas tran vc1 find v(vin) at=$&tc1
+  meas tran vc2 find v(vin) at=$&tc2
+  let held = (vnew - vold)*1000
+  let input = (vc1 - vc2)*1000
+  set heldv = "$&held"
+  set inputv = "$&input"
+  if op lt on
+    set hi = "$midv"
+  else
+    set lo = "$midv"
+  end
+end
+let edge = (abs($lo + {span}) lt 1e-12) or (abs($hi - {span}) lt 1e-12)
+if edge
+  echo "error: the threshold lies outside the bisection window"
+end
+echo "threshold_mv = $inputv"
+echo "threshold_held_mv = $heldv"
+.endc
+"""
+
+
 def threshold_figures(values, hold_gain):
     """Threshold and kick from the threshold deck's figures (mV) at mid-scale trim."""
     for name in ("threshold_mv", "threshold_held_mv"):
@@ -264,8 +325,12 @@ def threshold_figures(values, hold_gain):
 # Parameters
 # ----------------------------------------------------------------------------
 
-def parameters(core, loop, threshold, lsbs, noise_v, step=MODEL_STEP):
-    """Model parameters in SI units; lsbs maps the levels 0.72, 0.85 and 0.98 V to the LSB in V."""
+def parameters(core, loop, thresholds, lsbs, noise_v, step=MODEL_STEP):
+    """Model parameters in SI units.
+
+    thresholds maps each sense amplifier to its Threshold, and lsbs the
+    levels 0.72, 0.85 and 0.98 V to the LSB in V.
+    """
     return {
         "C_VIN":         core.c_vin,
         "HOLD_GAIN":     core.hold_gain,
@@ -273,8 +338,10 @@ def parameters(core, loop, threshold, lsbs, noise_v, step=MODEL_STEP):
         "HOLD_DELAY":    core.hold_delay_s,
         "DECIDE_DELAY":  core.decide_delay_s,
         "OUTPUT_DELAY":  core.output_delay_s,
-        "THRESHOLD":     threshold.held_v,
-        "KICK":          threshold.kick_v,
+        "THRESHOLD1":    thresholds[1].held_v,
+        "KICK1":         thresholds[1].kick_v,
+        "THRESHOLD2":    thresholds[2].held_v,
+        "KICK2":         thresholds[2].kick_v,
         "LSB_LOW":       lsbs[0.72],
         "LSB_MID":       lsbs[0.85],
         "LSB_HIGH":      lsbs[0.98],
@@ -426,8 +493,9 @@ def core_run(folder, ctrl):
     return core_figures(read(folder / "core.txt"))
 
 
-def threshold_run(folder):
-    return spice.run(folder, THRESHOLD_TITLE, spice.deck_body(THRESHOLD_DECK))
+def threshold_run(folder, amplifier, hold_gain):
+    body = spice.deck_body(THRESHOLD_DECK) + threshold_control(amplifier)
+    return threshold_figures(spice.run(folder, THRESHOLD_TITLE, body), hold_gain)
 
 
 def main_bench():
@@ -442,11 +510,11 @@ def main_bench():
         shift_job = pool.submit(bench.offset_shift, folder)
         loop_job = pool.submit(loop_run, folder / "loop")
         ctrl, loop = loop_job.result()
-        threshold_job = pool.submit(threshold_run, folder / "threshold")
+        core = pool.submit(core_run, folder / "core", ctrl).result()
+        threshold_jobs = {amplifier: pool.submit(threshold_run, folder / f"threshold{amplifier}", amplifier,
+                                                 core.hold_gain) for amplifier in (1, 2)}
         shift = shift_job.result()
-        core_job = pool.submit(core_run, folder / "core", ctrl)
-        edge, core = threshold_job.result(), core_job.result()
-    threshold = threshold_figures(edge, core.hold_gain)
+        thresholds = {amplifier: job.result() for amplifier, job in threshold_jobs.items()}
     lsbs = {level: value * 1e-3 for level, value in shift.lsb_levels.items()}
     sigma = shift.noise_mv / noise.SIGMAS * 1e-3
 
@@ -455,8 +523,11 @@ def main_bench():
     show("hold_gain", core.hold_gain, f"model_core on {core_cells}")
     show("pedestal_mv", core.pedestal_v * 1e3, f"model_core on {core_cells}")
     show("core_errors", core.errors, f"model_core on {core_cells}, 8 uA runs")
-    show("threshold_mv", threshold.held_v * 1e3, f"model_threshold on {core_cells}, mid-scale trim")
-    show("kick_mv", threshold.kick_v * 1e3, f"model_threshold on {core_cells}")
+    for amplifier, threshold in thresholds.items():
+        show(f"threshold{amplifier}_mv", threshold.held_v * 1e3,
+             f"model_threshold on {core_cells}, sense amplifier {amplifier}, mid-scale trim")
+        show(f"kick{amplifier}_mv", threshold.kick_v * 1e3,
+             f"model_threshold on {core_cells}, sense amplifier {amplifier}")
     for level, value in sorted(lsbs.items()):
         show(f"lsb_{round(level * 100):03d}_mv", value * 1e3, f"offset on {amp_cells}")
     show("noise_rms_mv", sigma * 1e3, "the noise bench's .noise estimate")
@@ -470,7 +541,7 @@ def main_bench():
 
     # the model with the transistors' shifted codes, noise term off
     model_folder = folder / "model"
-    values = parameters(core, loop, threshold, lsbs, sigma)
+    values = parameters(core, loop, thresholds, lsbs, sigma)
     program = compile_model(model_folder, values)
     (model_folder / FIGURES).write_text(json.dumps(
         {"parameters": values, "balance": shift.balance, "lsb_mv": shift.lsb_mv, "codes": shift.codes}, indent=2))

@@ -29,8 +29,10 @@ module rx_model (
     parameter real HOLD_DELAY    = 62.5e-12;  // s, clock edge to hold edge
     parameter real DECIDE_DELAY  = 131.8e-12; // s, hold edge to lat
     parameter real OUTPUT_DELAY  = 639.2e-12; // s, hold edge to d
-    parameter real THRESHOLD     = -4.349e-3; // V, held difference at mid-scale trim, kick excluded
-    parameter real KICK          = 0.283e-3;  // V, threshold moved by the kick during the decision
+    parameter real THRESHOLD1    = -4.349e-3; // V, held difference at mid-scale trim, kick excluded
+    parameter real KICK1         = 0.283e-3;  // V, threshold moved by the kick during the decision
+    parameter real THRESHOLD2    = -4.349e-3; // V, sense amplifier 2
+    parameter real KICK2         = 0.283e-3;  // V
     parameter real LSB_LOW       = 0.405e-3;  // V a code of b - a, held level 0.72 V
     parameter real LSB_MID       = 0.484e-3;  // at 0.85 V
     parameter real LSB_HIGH      = 0.564e-3;  // at 0.98 V
@@ -160,8 +162,8 @@ module rx_model (
     endfunction
 
     // A positive shift b - a lowers the threshold (haadex/trim.py).
-    function automatic real threshold(input logic [5:0] a, input logic [5:0] b, input real level);
-        return THRESHOLD + KICK - lsb(level) * ($signed({1'b0, b}) - $signed({1'b0, a}));
+    function automatic real trim(input logic [5:0] a, input logic [5:0] b, input real level);
+        return lsb(level) * ($signed({1'b0, b}) - $signed({1'b0, a}));
     endfunction
 
     function automatic real decide_delay();
@@ -174,7 +176,7 @@ module rx_model (
         #(decide_delay() * PS);
         lat2 = 1'b0;
         lat1 = 1'b1;
-        decision1 = held1 - held2 + noise() > threshold(t1a, t1b, (held1 + held2) / 2);
+        decision1 = held1 - held2 + noise() > THRESHOLD1 + KICK1 - trim(t1a, t1b, (held1 + held2) / 2);
         #((OUTPUT_DELAY - DECIDE_DELAY) * PS);
         d1 = decision1;
     end
@@ -183,7 +185,7 @@ module rx_model (
         #(decide_delay() * PS);
         lat1 = 1'b0;
         lat2 = 1'b1;
-        decision2 = held2 - held1 + noise() > threshold(t2a, t2b, (held1 + held2) / 2);
+        decision2 = held2 - held1 + noise() > THRESHOLD2 + KICK2 - trim(t2a, t2b, (held1 + held2) / 2);
         #((OUTPUT_DELAY - DECIDE_DELAY) * PS);
         d2 = decision2;
     end

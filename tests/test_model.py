@@ -200,3 +200,11 @@ def test_missing_icarus_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model.shutil, "which", lambda tool: None)
     with pytest.raises(HaadexError, match="not installed"):
         model.compile_model(tmp_path, {"C_VIN": 5.7e-13})
+
+
+@pytest.mark.parametrize("amplifier, outputs, read", [(1, "o1p", "11.55n"), (2, "o2p", "13.55n")])
+def test_threshold_control_reads_its_own_amplifier(amplifier, outputs, read):
+    text = model.threshold_control(amplifier)
+    assert f"find v({outputs}) at={read}" in text
+    new = model.NODES[amplifier][1]
+    assert f"meas tran vnew find v({new})" in text

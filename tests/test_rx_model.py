@@ -18,8 +18,10 @@ KNOWN = {
     "HOLD_DELAY":    60e-12,
     "DECIDE_DELAY":  130e-12,
     "OUTPUT_DELAY":  600e-12,
-    "THRESHOLD":     0.0,
-    "KICK":          0.0,
+    "THRESHOLD1":    0.0,
+    "KICK1":         0.0,
+    "THRESHOLD2":    0.0,
+    "KICK2":         0.0,
     "LOOP_GAIN":     1e-3,     # the sink stands still within the record
 }
 
@@ -42,13 +44,23 @@ def test_core_figures_read_back_the_parameters(tmp_path):
 
 def test_trim_shift_lowers_the_threshold(tmp_path):
     """A threshold above the step makes errors, and b - a > 0 on the same amplifier removes them."""
-    build = program(tmp_path / "build", THRESHOLD=35e-3, LSB_LOW=0.5e-3, LSB_MID=0.5e-3, LSB_HIGH=0.5e-3)
+    build = program(tmp_path / "build", THRESHOLD1=35e-3, THRESHOLD2=35e-3,
+                    LSB_LOW=0.5e-3, LSB_MID=0.5e-3, LSB_HIGH=0.5e-3)
     shifted = dict(MID, code1a=16, code1b=48, code2a=16, code2b=48)
     mid = biterrors.count(model.pattern_run(build, tmp_path / "mid", pat.ERRORS, MEAN, SWING, MID), 1.2).count
     moved = biterrors.count(model.pattern_run(build, tmp_path / "moved", pat.ERRORS, MEAN, SWING, shifted),
                             1.2).count
     assert mid > 50
     assert moved == 0
+
+
+def test_each_amplifier_has_its_own_threshold(tmp_path):
+    """A threshold above the step on amplifier 2 alone fails d2's ones and no d1 decision."""
+    build = program(tmp_path / "build", THRESHOLD2=35e-3)
+    record = model.pattern_run(build, tmp_path / "run", pat.ERRORS, MEAN, SWING, MID)
+    failing = biterrors.count(record, 1.2).failing
+    outputs = {pat.output(pat.ERRORS.counted_indices[number]) for number in failing}
+    assert failing and outputs == {"d2"}
 
 
 def test_noise_term_only_with_a_seed(tmp_path):
