@@ -26,8 +26,8 @@ equations are those of the circuit:
   non-overlap after the other node's hold edge.
 * Each sense amplifier decides at its hold edge plus the decision delay.
   It compares the new held value less the old one, plus a noise term, with
-  its threshold T + K - LSB(level) (b - a), where T is the threshold at
-  mid-scale trim, K the kick, a and b its two trim codes and level the mean
+  its threshold T + K - LSB(level) (b - a), where T is its own threshold at
+  mid-scale trim, K its kick, a and b its two trim codes and level the mean
   of the two held values. A positive b - a lowers the threshold, as in
   `haadex/trim.py`, and (32, 32) is the untrimmed state. The LSB is taken on
   the line through its two nearest measured levels (0.72, 0.85 and
@@ -96,8 +96,8 @@ block bench that measures each.
    * - `HOLD_DELAY`, `DECIDE_DELAY`, `OUTPUT_DELAY`
      - clock edge to hold edge, hold edge to lat, hold edge to d
      - core
-   * - `THRESHOLD`, `KICK`
-     - threshold of sense amplifier 1 at mid-scale trim as a held
+   * - `THRESHOLD1`, `KICK1`, `THRESHOLD2`, `KICK2`
+     - each sense amplifier's threshold at mid-scale trim as a held
        difference at lat's rise, and what the decision's own kicks add
      - threshold
    * - `LSB_LOW`, `LSB_MID`, `LSB_HIGH`
@@ -151,9 +151,9 @@ at a time.
      - C_vin, hold gain and pedestal, delays, latency
    * - threshold
      - `benches/model_threshold.sp`
-     - sense amplifier 1 in the core, bisected on the photocurrent at
-       0.85 V, seven runs
-     - threshold and kick at mid-scale trim
+     - the core with its phase generator, the photocurrent bisected at
+       0.85 V in seven runs for each sense amplifier
+     - threshold and kick of each at mid-scale trim
 
 The loop figures come from the sink's bit means (2 ns, its ripple
 period): what the return of the step leaves behind is the integral path,
@@ -175,10 +175,10 @@ non-zero exit and a message.
 
 The figures below were printed by `make model-ber`, whose first step is
 `signoff sim signoff/rx.toml model --corner typ --out build/signoff/model`,
-on revision 88e2e57. The sampler and the sense amplifier were extracted and
-the other blocks schematic. The bench alone took 387 s of user CPU time
-and 4.3 minutes on revision 4349de2, whose loop deck waited 40 ns less
-after the step's return.
+on revision 113cdc2. The sampler and the sense amplifier were extracted and
+the other blocks schematic. The bench alone took 292 s of user CPU time
+and 3.5 minutes on revision f7fe16e, which measured sense amplifier 1's
+threshold alone, and the second threshold run adds about 140 s.
 
 .. list-table::
    :header-rows: 1
@@ -201,11 +201,11 @@ after the step's return.
    * - decision errors on 8 uA runs
      - 0
      - core
-   * - threshold at mid-scale, held at lat's rise
-     - -4.35 mV
+   * - threshold at mid-scale, held at lat's rise, amplifiers 1 and 2
+     - -4.35, -4.51 mV
      - threshold
-   * - kick
-     - 0.28 mV
+   * - kick, amplifiers 1 and 2
+     - 0.28, -1.27 mV
      - threshold
    * - LSB at 0.72, 0.85, 0.98 V
      - 0.405, 0.484, 0.564 mV
@@ -261,16 +261,16 @@ run (Haadex optical receiver front end, section 2 Results).
 The model's sensitivity is 17.5 % below the transistors', inside the
 specification's 20 %, but close to its edge. The model decides on held
 values that its parameters fix, and it leaves out what section 6 lists.
-The margin of the transistors that the model does not see, about 1.5 uA or
-5 mV on the held difference, is of the size of the sink's noise and of the
-second sense amplifier's threshold, which the model takes from the first.
+The margin of the transistors that the model does not see is about 1.5 uA,
+or 5 mV on the held difference, three times the sink's noise over a bit.
 
-The in-circuit threshold at mid-scale, -4.35 mV, lies about 2.5 mV from
-what the static offset bench gives for the same amplifier, and the balance
-code does not remove it (note: In-circuit threshold apart from the trimmed
-one). With the shift, sense amplifier 1's threshold is near -22 mV at
-0.85 V and -25 mV at 0.98 V, and amplifier 2's near +16 mV, so the worst
-decisions are amplifier 1's on falling steps from a high level.
+The in-circuit thresholds at mid-scale (-4.07 and -5.78 mV with the
+kicks, as vin steps) lie 2 to 4 mV from what the static offset bench gives
+for a nominal amplifier, with the same sign on both amplifiers, and the
+balance code does not remove them (note: In-circuit threshold apart from
+the trimmed one). With the shift, sense amplifier 1's threshold is near
+-22 mV at 0.85 V and -25 mV at 0.98 V, and amplifier 2's near +15 mV, so
+the worst decisions are amplifier 1's on falling steps from a high level.
 
 4 Bit-error rate against swing
 ==============================
@@ -286,12 +286,10 @@ The step is 50 ps.
 
 The errors counted in 1e5 bits at each point are given below (seeds 1 to
 9 at 10 uA, 10 to 18 at 80 uA and 19 to 27 at 150 uA, rising with the
-swing), from `make model-ber` on revision 88e2e57. The whole target took
-13.2 minutes and 1312 s of user CPU time, with two model runs at a time.
-A first `make model-ber` on revision 56ca682 stopped at its first
+swing), from `make model-ber` on revision 113cdc2. The whole target took
+14.2 minutes and 1509 s of user CPU time, with two model runs at a time.
+An earlier `make model-ber` on revision 56ca682 stopped at its first
 bit-error run, because vvp was handed a relative path from another folder.
-The BER step alone on revision fa7266a, with that run's parameters, gave
-the same counts.
 
 .. list-table::
    :header-rows: 1
@@ -301,21 +299,21 @@ the same counts.
      - 80 uA mean
      - 150 uA mean
    * - 1.0 uA
-     - 31163
-     - 31189
-     - 31351
+     - 26287
+     - 26202
+     - 26307
    * - 1.5 uA
-     - 23999
-     - 23999
-     - 23929
+     - 22769
+     - 22830
+     - 22766
    * - 2.0 uA
-     - 15698
-     - 15684
-     - 15727
+     - 15585
+     - 15593
+     - 15601
    * - 2.5 uA
-     - 6052
-     - 6125
-     - 5999
+     - 6045
+     - 6118
+     - 5992
    * - 3.0 uA
      - 1110
      - 1100
@@ -435,9 +433,9 @@ little within an eight-bit run, so the model's sensitivity did not move.
   printed but does not set a parameter.
 * The loop's offset. The model's vin settles on vset, so its node mean
   shows only what the pattern does to it.
-* Sense amplifier 2's own threshold, kick and LSB, which are taken from
-  sense amplifier 1, and the threshold's dependence on the level, which is
-  measured at 0.85 V only.
+* The threshold's dependence on the level, which is measured at 0.85 V
+  only, and any difference between the two amplifiers' LSBs, which come
+  from one nominal amplifier of the offset bench.
 * Any dependence on the mean photocurrent, the sink's own noise as a
   correlated term (it is in the one-sigma estimate), and the hold nodes'
   kick into vin.

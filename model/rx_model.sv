@@ -31,8 +31,8 @@ module rx_model (
     parameter real OUTPUT_DELAY  = 639.2e-12; // s, hold edge to d
     parameter real THRESHOLD1    = -4.349e-3; // V, held difference at mid-scale trim, kick excluded
     parameter real KICK1         = 0.283e-3;  // V, threshold moved by the kick during the decision
-    parameter real THRESHOLD2    = -4.349e-3; // V, sense amplifier 2
-    parameter real KICK2         = 0.283e-3;  // V
+    parameter real THRESHOLD2    = -4.512e-3; // V, sense amplifier 2
+    parameter real KICK2         = -1.272e-3; // V
     parameter real LSB_LOW       = 0.405e-3;  // V a code of b - a, held level 0.72 V
     parameter real LSB_MID       = 0.484e-3;  // at 0.85 V
     parameter real LSB_HIGH      = 0.564e-3;  // at 0.98 V
