@@ -91,7 +91,7 @@ class Loop:
 
 
 def lagged(time, values, lag):
-    """First-order lag of a sampled signal, exact for a linear ramp between samples."""
+    """First-order lag of a sampled signal, each interval driven by its mean value."""
     if lag == 0:
         return values.copy()
     result = np.empty_like(values)
