@@ -70,7 +70,8 @@ def phase_wave(time, parity, delay=0.0):
     last = bit_index(time - delay)
     edge = np.where((last - parity) % 2 == 0, last, last - 1)
     start = pat.boundary(edge) + delay
-    high = (edge >= 0) & (time >= start) & (time < start + NON_OVERLAP)
+    # a femtosecond of slack, so float rounding puts no edge a grid step late
+    high = (edge >= 0) & (time >= start - 1e-15) & (time < start + NON_OVERLAP - 1e-15)
     return VDD * high
 
 
