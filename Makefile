@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUTSIDE := runs/outside_ci.toml
 RECORDS := build/runs
 
 .PHONY: all build test pytest signoff typ-run plot-deps pattern layout lock clean \
-        sensitivity-offset-free offset-seeds crossings logic flow model-ber
+        sensitivity-offset-free offset-seeds crossings logic flow model-ber budget
 
 all: test
 
@@ -66,6 +68,12 @@ crossings: build
 	        signoff sim $(OUTSIDE) $$bench --corner $$corner --out build/signoff/crossing_$$bench; \
 	    done; \
 	done | tee $(RECORDS)/crossings.txt
+
+# error budget from the model's block benches at the four corners
+budget: build
+	@mkdir -p $(RECORDS)
+	signoff sim $(OUTSIDE) budget --corner typ,slow,slow_cold,fast --out build/signoff/budget \
+	    | tee $(RECORDS)/budget.txt
 
 # configuration logic: Icarus bench and reset test, then the stock flow
 logic:
