@@ -213,12 +213,15 @@ in the README's results table, which names the run that made them.
      - A closed-loop secant step overshoots at fast, so vin starts 67 to
        105 mV off and the records are refused.
      - serious
-     - The start state comes from an open-loop probe (benches/start.sp):
-       vin held and the control node forced, with the bottom plate of Cz
-       set where the clocked loop puts it.
-     - ``errors`` bench at every corner; it prints the checks' drift and
-       level and refuses a record whose period means span more than 10
-       mV.
+     - Every error run starts with a 160 ns lead in its own record: vin
+       held at vset while a bench servo charges Cz with the held current,
+       so every clocked node reaches its state before the pattern
+       (doc/failures/error_start_new_loop.rst).
+     - ``errors`` bench at every corner; it prints the held current left
+       at release and refuses a record whose period means span more than
+       10 mV. Every record at the four corners and the three crossings
+       was accepted (doc/attempts/errors_attempt_1.rst,
+       doc/crossings.rst).
    * - DR-19
      - About 16,500 CPU seconds of benches take 2.3 hours on 2 cores.
      - serious
@@ -237,12 +240,12 @@ in the README's results table, which names the run that made them.
        the typical hold edge, MIMs under 1.3 um2, cascode and V-to-I out
        of headroom at slow.
      - minor
-     - Thresholds referred to vin, sample points midway between each
-       corner's own hold edge and comparator clock, MIMs of at least
-       1.3 um2, headroom at slow.
+     - Thresholds referred to vin, sample points at each corner's own
+       comparator clock after its hold edge, MIMs of at least 1.3 um2,
+       headroom at slow.
      - ``kick`` bench on vin with hold edges from a replica at each
-       corner; ``errors`` bench steps sampled midway between each
-       corner's hold edge and comparator clock (pytest case
+       corner; ``errors`` bench steps read where each corner's comparator
+       clock starts to rise (doc/failures/step_sample_point.rst, pytest case
        test_steps_follow_a_late_hold_edge); every MIM at least 1.15 x
        1.15 um, checked by the drawn cells' DRC.
    * - DR-22
@@ -271,7 +274,10 @@ in the README's results table, which names the run that made them.
      - The model would count the noise twice.
      - serious
      - The comparison runs with the shift and the random term off.
-     - Not built yet: the model (signoff/pending).
+     - The ``model`` bench runs the model with the transistors' shifted
+       codes and its noise term off (goal ``model_error_pct``); the
+       bit-error records of ``make model-ber`` have the 4 mV offset and
+       the noise term on (doc/model.rst).
    * - DR-26
      - A drawn cell's own offset is not in the balance code.
      - serious
@@ -287,8 +293,10 @@ in the README's results table, which names the run that made them.
      - minor
      - The worst-seed run finds its code within that run; the bisection
        stops at 5 % of its value; the model fault names its gating row.
-     - ``sens`` prints ``resolution_pct``. The worst-seed run is not built yet (signoff/pending). The model
-       fault waits for the model.
+     - ``sens`` prints ``resolution_pct``. The worst-seed run is not
+       built yet (signoff/pending). The model's fault
+       ``half_sc_capacitors`` fails row ``scres_error``, and its record in
+       doc/model.rst shows how the model's loop figures moved.
    * - DR-28
      - At ff, 1.08 V and 125 C the boost paths leak tens of nanoamps into
        the control node and the loop settles 64 to 79 mV above vset.
