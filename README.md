@@ -142,15 +142,21 @@ Runs too long for CI are make targets on `runs/outside_ci.toml`, recorded in
 | `sensitivity-offset-free`   | the bisection at typ with both trim codes at balance       |
 | `offset-seeds`              | offset bench with 60 seeds at slow and slow_cold           |
 | `crossings`                 | noise, offset and error benches at ff 1.08 V 125 C and with passives swapped against transistors |
+| `budget`                    | the error budget at the four corners from the model's block benches (doc/error_budget.rst) |
+| `model-ber`                 | the model bench at typ, then 1e5 bits a point against swing at 10, 80 and 150 uA with the 4 mV offset and the noise term on (doc/model.rst) |
+| `logic`, `flow`             | the configuration logic's bench and reset test, and the stock OpenROAD flow on `rx_config` (doc/config_logic.rst) |
 
 ## 4 Tools
 
 The project needs ngspice 45 with the OSDI models of the ihp-sg13g2 PDK
 under `$PDK_ROOT`, KLayout with the PDK's PCells for the drawn cells, Magic
 and Netgen for extraction and LVS, Python 3.11 with NumPy and pytest
-(matplotlib for the plots), GNU make, and the sign-off command `signoff`.
-`.ci/run` installs what is missing from Debian's packages and PyPI, and
-stops with a message when KLayout, Magic, Netgen or signoff is missing.
+(matplotlib for the plots), GNU make, Icarus Verilog for the model and
+the configuration logic, Yosys and OpenROAD with the stock flow under
+`$FLOW_HOME` for `rx_config`, and the sign-off command `signoff`.
+`.ci/run` installs what is missing from Debian's packages and PyPI
+(iverilog and yosys included), and stops with a message when KLayout,
+Magic, Netgen, OpenROAD, the flow or signoff is missing.
 
 ## 5 Benches
 
@@ -186,6 +192,17 @@ whose period means (16 counted bits each) span more than 10 mV. The loop
 decks (`powerup`, `step`, `stability`) start from their own clocked probes
 and hold the comparators, and `haadex.loop` refuses a record whose sink
 still moves.
+
+Three command benches stand beside the receiver's decks. `python3 -m
+haadex.model` runs the loop, core and threshold decks (`benches/model_*.sp`)
+and the offset and noise runs at typ, writes the real-number model's
+parameters into its run folder, runs `model/rx_model.sv` in Icarus with the
+transistors' shifted trim codes and bisects its sensitivity
+(doc/model.rst). `python3 -m haadex.logic` runs the self-checking Icarus
+bench of `rx_config` around the model and the reset test, and `python3 -m
+haadex.flow` runs the stock OpenROAD flow on `rx_config` with slow and fast
+Liberty corners and a 5 % derate (doc/config_logic.rst). The error budget
+(`python3 -m haadex.budget`, doc/error_budget.rst) runs outside CI.
 
 ### 5.1 CPU time
 
