@@ -76,3 +76,30 @@ makes errors at every crossing, as it does at the four CI corners
 doubles (1.14 mV rms against 0.56 mV at typ) and the shift grows to
 19.0 mV. The crossings are listed under `crossings` in `signoff/pending`
 until the error rows are met.
+
+Offset bench at the crossings
+=============================
+
+The offset bench ran at the three crossings with
+
+    signoff sim runs/outside_ci.toml offset --corner fast_hot_low,slow_bcs,fast_wcs -j 2
+
+on commit dfa71d4 (extracted sense amplifier). The corner option moved the
+60-seed row of the second seed set to the crossings as well, so seeds 1 to
+60 ran at each. Each seed's code is chosen at 1.2 V and 27 C at the
+crossing's process and then held. The worst trimmed offsets are below.
+
+==============  ================  ================  ==================
+Crossing        Seeds 1 to 30     Seeds 1 to 60     Untrimmed sigma,
+                (mV)              (mV)              seeds 1 to 30 (mV)
+==============  ================  ================  ==================
+fast_hot_low    9.65 (seed 23)    9.65 (seed 23)    5.38
+slow_bcs        8.40 (seed 23)    8.40 (seed 23)    5.10
+fast_wcs        2.54 (seed 23)    3.16 (seed 35)    5.35
+==============  ================  ================  ==================
+
+At the two hot crossings the held code misses the specification's 4 mV,
+as it does at slow (8.01 mV, seed 23). The worst seed fails at 0.98 V,
+where the trim weight is about 1.2 times its weight at 0.85 V, so the held
+correction of a large untrimmed offset overshoots (the offset row's
+attempts in doc/attempts/offset_attempt_1.rst to offset_attempt_3.rst).

@@ -1,0 +1,399 @@
+==========================================
+Haadex optical receiver front end
+==========================================
+
+1 Design
+========
+
+Haadex is the optical receiver front end of a digital isolator on IHP
+SG13G2, built from sg13_lv devices only. It receives 500 Mb/s without a
+transimpedance amplifier. The photodiode's own 420 fF integrates the
+photocurrent on the input node ``vin``. A type-2 DC loop sinks the mean
+photocurrent and holds the mean of ``vin`` at ``vset`` (0.85 V), so each bit
+moves ``vin`` up or down by the swing times 2 ns over the node's capacitance
+(about 27 mV at 8 uA). A double sampler holds ``vin`` on two nodes at
+alternate bit edges, and two StrongArm sense amplifiers compare each new
+sample with the one before it. The sign of the difference is the bit, and
+each amplifier's SR latch turns its return-to-zero decisions into a
+half-rate NRZ stream (``d1``, ``d2``).
+
+Each sense amplifier has binary-weighted trim capacitors on both inner
+nodes, set by two six-bit codes, and the phase generator's non-overlap is
+set by a two-bit duty code. The configuration logic ``rx_config`` holds
+these codes in registers written over a serial port (section 12).
+
+2 Block diagram
+===============
+
+The blocks and their connections are shown below. Every block is a
+hand-written SPICE subcircuit under ``circuit/``. ``sampler`` and
+``sense_amp`` with its ``trim_bank`` are drawn by ``layout/core.py``, and
+every receiver figure in this datasheet comes from their extracted
+netlists.
+
+::
+
+              vpd                          clk_p clk_n  duty0 duty1
+               |                                |  |     |  |
+         photodiode (bench)              +--------------------+
+               |                         |     phase_gen      |--- lat1, lat2
+  vin ---------+-----------------+       +--------------------+
+    |                            |          phi1, phi2 and their complements
+    |   +-------------------+    |   +----------------------------------------+
+    +---|      dc_loop      |    +---|                rx_core                 |
+    |   | followers, OTA,   |        |  sampler: v1 on phi1, v2 on phi2       |
+    |   | SC resistor, Cz,  |<- vset |  sense_amp 1: v1 against v2 on lat1 ---|-> sr_latch -> d1
+    |   | V-to-I, 1:3 sink  |<- bias |  sense_amp 2: v2 against v1 on lat2 ---|-> sr_latch -> d2
+    +---|                   |        |  trim_bank on both nodes of each       |
+        +-------------------+        +----------------------------------------+
+
+3 Ports
+=======
+
+The ports of the top level ``rx`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vin``
+     - in
+     - photodiode anode, the integrating node
+   * - ``vset``
+     - in
+     - target mean of ``vin``, 0.85 V through 10 kohm
+   * - ``ibias``
+     - in
+     - 10 uA bias current
+   * - ``clk_p``, ``clk_n``
+     - in
+     - 250 MHz complementary full-swing clock
+   * - ``duty0``, ``duty1``
+     - in
+     - non-overlap code, 0.39 to 0.58 ns at typ, default 1
+   * - ``t1a0`` to ``t2b5``
+     - in
+     - six-bit trim codes of nodes a and b of each sense amplifier
+   * - ``d1``, ``d2``
+     - out
+     - half-rate NRZ decisions, each valid for one clock period
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V
+
+4 Operating conditions
+======================
+
+The receiver is specified over the conditions below. The corners of the
+sign-off combine them as listed in section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Mean photocurrent
+     - 10 uA
+     - 80 uA
+     - 150 uA
+   * - Photodiode capacitance
+     -
+     - 420 fF
+     -
+   * - Data rate
+     -
+     - 500 Mb/s
+     -
+
+5 Results
+=========
+
+The table below gives every row of the specification at each corner: typ
+(tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives),
+slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C, best-case
+passives). Unless a note says otherwise the figures are from the whole CI
+run named in section 5.1 on the drawn and extracted core (sampler and sense
+amplifiers), with the other blocks as schematics. Every error and
+sensitivity run moves the two trim codes apart by 4 mV of trimmed offset
+plus seven sigma of the .noise estimate (section 7).
+
+RESULTS_TABLE
+
+5.1 Runs
+--------
+
+RESULTS_RUNS
+
+6 Error budget
+==============
+
+``haadex.budget`` splits the per-bit step into its error terms from the
+same block benches as the model (section 11): the held step on the
+measured C_vin, the specification's 4 mV of trimmed offset, the
+in-circuit threshold that the balance code leaves, the kick during the
+decision, the hold gain's shortfall (charge injection that follows the
+level), the loop's sink change over an eight-bit run, and seven sigma of
+the .noise estimate, which is an estimate and not a transient figure. The
+terms at each corner are below, from ``make budget``.
+
+.. list-table:: Terms at 6 uA of swing, mV
+   :header-rows: 1
+   :widths: 34 12 12 12 12
+
+   * - Term
+     - typ
+     - slow
+     - slow_cold
+     - fast
+
+   * - Step
+     - 20.45
+     - 20.23
+     - 20.42
+     - 20.43
+
+   * - Trimmed offset
+     - 4.00
+     - 4.00
+     - 4.00
+     - 4.00
+
+   * - In-circuit threshold
+     - 3.06
+     - 3.07
+     - 5.36
+     - 3.12
+
+   * - Kick
+     - 1.27
+     - 1.31
+     - 1.52
+     - 1.38
+
+   * - Charge injection
+     - 0.05
+     - 0.11
+     - 0.04
+     - 0.06
+
+   * - Loop droop over a run
+     - 0.62
+     - 0.15
+     - 0.66
+     - 1.27
+
+   * - Noise, 7 sigma (.noise estimate)
+     - 12.02
+     - 12.84
+     - 10.92
+     - 12.29
+
+   * - Margin
+     - -0.58
+     - -1.25
+     - -2.07
+     - -1.68
+
+
+.. list-table:: Terms at 8 uA of swing, mV
+   :header-rows: 1
+   :widths: 34 12 12 12 12
+
+   * - Term
+     - typ
+     - slow
+     - slow_cold
+     - fast
+
+   * - Step
+     - 27.26
+     - 26.97
+     - 27.22
+     - 27.25
+
+   * - Trimmed offset
+     - 4.00
+     - 4.00
+     - 4.00
+     - 4.00
+
+   * - In-circuit threshold
+     - 3.06
+     - 3.07
+     - 5.36
+     - 3.12
+
+   * - Kick
+     - 1.27
+     - 1.31
+     - 1.52
+     - 1.38
+
+   * - Charge injection
+     - 0.06
+     - 0.15
+     - 0.05
+     - 0.08
+
+   * - Loop droop over a run
+     - 0.83
+     - 0.20
+     - 0.88
+     - 1.69
+
+   * - Noise, 7 sigma (.noise estimate)
+     - 12.02
+     - 12.84
+     - 10.92
+     - 12.29
+
+   * - Margin
+     - 6.01
+     - 5.40
+     - 4.50
+     - 4.70
+
+The definitions of the terms and the command are in doc/error_budget.rst.
+
+The budget leaves about 6 mV at 8 uA where the transistors still make
+errors. The errors sit at the second and third bit of a run on the
+amplifier whose shift is adverse, and the part of the threshold that moves
+with the kicks while ``vin`` moves is not in the static block figures
+(doc/attempts/errors_attempt_1.rst to errors_attempt_3.rst).
+
+7 Offset and noise
+==================
+
+The offset row takes the worst of 30 fixed seeds after trim, each seed's
+code chosen at 1.2 V and 27 C and then held (``offset`` bench,
+doc/offset_bench.rst). The figures are in section 5. The trim LSB is
+0.41 mV at typ (smallest over 0.72 to 0.98 V), and the drawn amplifier's
+balance code is -3.
+
+The noise estimate comes from ``.noise`` at a frozen operating point,
+because ngspice's devices are silent in a transient (doc/noise_estimate.rst).
+At typ it is 1.72 mV rms on the held difference: 0.45 mV of kT/C on each
+hold node, 0.56 mV of the sense amplifier over its 137 ps window, 1.44 mV
+of the sink's current noise over one bit and 0.41 mV of shot noise at
+150 uA (``signoff sim signoff/rx.toml noise --corner typ`` on commit
+86cac75). Seven sigma is 12.0 mV, the shift of the error benches beyond the
+4 mV of offset.
+
+8 Loop step and stability
+=========================
+
+The loop's rows are the power-up and the 20 to 120 uA mean step (overshoot
+and the node's mean after 3 us), and the 10 % mean step at 10 and 150 uA
+(``stability``), which shows the loop's phase margin as overshoot and its
+crossover as the 10 to 90 % rise. The figures are in section 5. The
+common-level meter and ``haadex.loop`` refuse a record that is still
+moving at its end.
+
+9 Power
+=======
+
+The supply power excluding the photocurrent is printed by the ``sens``
+bench over the counted bits of the 6 uA run at 80 uA of mean, 1.2 V and
+27 C: 379 uW against the specification's 1 mW (section 5). At 10 and
+150 uA of mean the error runs at typ printed 323 and 442 uW (commit
+86cac75), because the V-to-I stage and its copy into the 1:3 mirror draw
+two thirds of the sink current from the supply.
+
+10 Drawn cells
+==============
+
+The drawn cells and their signed-off figures are listed below
+(``signoff run signoff/sampler.toml`` and ``signoff/sense_amp.toml``,
+doc/layout.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 24 26
+
+   * - Cell
+     - Area
+     - DRC, LVS
+     - Row
+   * - ``sampler``
+     - 478.4 um2 (35.9 x 13.3 um)
+     - 0 errors, match
+     - hold_step_error 0.81 to 0.89 mV (limit 2 mV), met
+   * - ``sense_amp`` with both trim banks
+     - 1975.8 um2 (47.8 x 41.3 um)
+     - 0 errors, match
+     - decision_time 0.78 to 1.51 ns (limit 0.4 ns), not met
+
+Two amplifiers side by side and the sampler above them fit in 95.6 x
+54.6 um, within the planned 100 x 60 um. The pictures are
+``doc/plots/sampler_layout.png`` and ``doc/plots/sense_amp_layout.png``.
+
+11 Model
+========
+
+``model/rx_model.sv`` is a real-number SystemVerilog model of ``rx`` with
+the same pins (doc/model.rst). Its parameters come from block benches that
+the ``model`` bench runs at typ on the same netlists as the transistors:
+C_vin 585.6 fF, hold gain 0.998, the in-circuit thresholds -4.35 and
+-4.51 mV and kicks of the two amplifiers, the LSB at three input levels,
+the loop's gain, zero and lag, and the noise. With the transistors' trim
+shift and its noise term off, the model's bisected sensitivity is 7.09 uA
+against the transistors' 8.6 uA, 17.8 % low, within the 20 % of the
+specification's goal. Over 1e5 bits a point, with the 4 mV offset and the
+noise term on, the model makes no error at 4.5 uA and above
+(``make model-ber``, doc/plots/model_ber.png).
+
+12 Configuration registers
+==========================
+
+``rx_config`` holds the codes below, written over its serial port in
+frames of exactly nine bits (a three-bit address, then six data bits,
+most significant bit first) while ``cs_n`` is low (doc/config_logic.rst).
+A short or long frame, or a frame during reset, changes no register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 50
+
+   * - Address
+     - Register
+     - Reset
+     - Drives
+   * - 0
+     - ``t1a``
+     - 32
+     - sense amplifier 1, node a trim (``t1a0`` to ``t1a5``)
+   * - 1
+     - ``t1b``
+     - 32
+     - sense amplifier 1, node b trim
+   * - 2
+     - ``t2a``
+     - 32
+     - sense amplifier 2, node a trim
+   * - 3
+     - ``t2b``
+     - 32
+     - sense amplifier 2, node b trim
+   * - 4
+     - ``duty``
+     - 1
+     - non-overlap code (``duty0``, ``duty1``), data bits 1 and 0
+
+13 Not met
+==========
+
+NOT_MET
