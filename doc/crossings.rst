@@ -100,6 +100,6 @@ fast_wcs        2.54 (seed 23)    3.16 (seed 35)    5.35
 
 At the two hot crossings the held code misses the specification's 4 mV,
 as it does at slow (8.01 mV, seed 23). The worst seed fails at 0.98 V,
-where the trim weight is about 1.2 times its weight at 0.85 V, so the held
+where the trim weight is about 1.16 times its weight at 0.85 V, so the held
 correction of a large untrimmed offset overshoots (the offset row's
 attempts in doc/attempts/offset_attempt_1.rst to offset_attempt_3.rst).
