@@ -30,3 +30,12 @@ parameters, and the command benches pass `imean` and `iswing` explicitly
 after the deck. Every figure of the first cut at 10 and 150 uA (errors_8u,
 node_mean, last_step, loop_overshoot at 150 uA) is therefore replaced by the
 runs of this revision.
+
+4 Later runs
+------------
+
+In the power-up deck's run folders of commit 84713e6, signoff writes the
+run's parameters both before and after the deck's own lines in run.sp, so a
+value given with ``--at`` now wins over a default in a deck. The rule of
+section 3 stays, because a command bench writes its own decks and passes
+its parameters after them.
