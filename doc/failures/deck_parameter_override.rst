@@ -34,8 +34,9 @@ runs of this revision.
 4 Later runs
 ------------
 
-In the power-up deck's run folders of commit 84713e6, signoff writes the
-run's parameters both before and after the deck's own lines in run.sp, so a
-value given with ``--at`` now wins over a default in a deck. The rule of
+In run.sp of ``signoff sim signoff/rx.toml powerup --corner slow`` on the
+tree that merges the loop decks' revision 603b7a4, signoff writes the
+corner's parameters (``vdd``, ``vpd``) both before and after the deck's own
+lines, so a value that signoff sets now wins over a default in a deck. The rule of
 section 3 stays, because a command bench writes its own decks and passes
 its parameters after them.
