@@ -6,9 +6,10 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUTSIDE := runs/outside_ci.toml
 RECORDS := build/runs
+SWEEP_CORNERS ?= typ
 
 .PHONY: all build test pytest signoff typ-run plot-deps pattern layout lock clean \
-        sensitivity-offset-free offset-seeds crossings
+        sensitivity-offset-free offset-seeds crossings powerup-sweep
 
 all: test
 
@@ -66,6 +67,19 @@ crossings: build
 	        signoff sim $(OUTSIDE) $$bench --corner $$corner --out build/signoff/crossing_$$bench; \
 	    done; \
 	done | tee $(RECORDS)/crossings.txt
+
+# one run at a time: every run is a 3 us record of the whole receiver
+powerup-sweep: build
+	@mkdir -p $(RECORDS)
+	for corner in $(SWEEP_CORNERS); do \
+	    for ramp in 10n 1u; do \
+	        for light in 10u 80u 150u; do \
+	            echo "== powerup_sweep $$corner tramp=$$ramp imean=$$light"; \
+	            signoff sim $(OUTSIDE) powerup_sweep --corner $$corner --at tramp=$$ramp --at imean=$$light \
+	                --out build/signoff/powerup_sweep_$${corner}_$${ramp}_$$light; \
+	        done; \
+	    done; \
+	done 2>&1 | tee $(RECORDS)/powerup_sweep.txt
 
 # drawn core cells: GDS under build/layout, pictures in doc/plots
 layout:

@@ -10,20 +10,24 @@ powerup: DC loop start-up with 80 uA of light
 * Newton needs a 1 Tohm shunt on every node to find the operating point
 * of the loop together with the comparators. Without it ngspice falls back
 * to a transient operating point that leaves vin up to 0.25 V off vset.
-* The loop decks run at reltol=1e-3 (doc/attempts/loop_ci_time.rst
-* compares it with 1e-4).
-.option rshunt=1e12 reltol=1e-3
+* The loop decks run at reltol=1e-3 and trtol=50 with a 1 ns step
+* ceiling (doc/loop_time.rst).
+.option rshunt=1e12 reltol=1e-3 trtol=50
 
+* The run's own imean and tramp (make powerup-sweep) win over these, because
+* signoff repeats its parameters after the deck.
 .param imean = 80u
+.param tramp = 10n
+.csparam tramp = {tramp}
 
 * ==================================================================
 * Supplies
 * ==================================================================
 * The supply, the photodiode bias, the bias current and the clock
-* amplitude all ramp together over 10 ns.
-vvdd    vdd  0 pwl(0 0 10n {vdd})
-vvpd    vpd  0 pwl(0 0 10n {vpd})
-iibias  vdd  ibias pwl(0 0 10n 10u)
+* amplitude all ramp together over tramp.
+vvdd    vdd  0 pwl(0 0 {tramp} {vdd})
+vvpd    vpd  0 pwl(0 0 {tramp} {vpd})
+iibias  vdd  ibias pwl(0 0 {tramp} 10u)
 
 * clock pair
 vunit_p unit_p 0 pulse(0 1 1n 50p 50p 1.95n 4n)
@@ -70,18 +74,18 @@ xco2n   o2n 0 cparasitic c=2f
 * ==================================================================
 * Sink current is averaged over whole clock periods from the event, the
 * final level over the last 7 periods of the record. vin_max_v is the
-* highest vin after the 10 ns supply ramp, and vin_over_vdd_mv its height
+* highest vin after the supply ramp, and vin_over_vdd_mv its height
 * above the supply, which must stay under 300 mV so that the wells of the
 * PMOS sources on vin stay reverse biased.
 .control
 set wr_vecnames
 set wr_singlescale
 save v(vin) v(vset) i(vsnk) @b.xpd.bphoto[i] v(vdd)
-tran 0.25n 3.03u
-meas tran vin_max_v max v(vin) from=10n to=3.03u
+tran 1n 3.03u
+meas tran vin_max_v max v(vin) from=$&tramp to=3.03u
 let vin_over_vdd_mv = (vin_max_v - v(vdd)[length(v(vdd))-1])*1e3
 echo "vin_over_vdd_mv = $&vin_over_vdd_mv"
-wrdata loop.txt v(vin) v(vset) i(vsnk) @b.xpd.bphoto[i]
+wrdata loop.txt v(vin) v(vset) i(vsnk) @b.xpd.bphoto[i] v(vdd)
 .endc
 
 .end

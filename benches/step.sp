@@ -10,9 +10,9 @@ step: DC loop response to a 20 to 120 uA mean step
 * Newton needs a 1 Tohm shunt on every node to find the operating point
 * of the loop together with the comparators. Without it ngspice falls back
 * to a transient operating point that leaves vin up to 0.25 V off vset.
-* The loop decks run at reltol=1e-3 (doc/attempts/loop_ci_time.rst
-* compares it with 1e-4).
-.option rshunt=1e12 reltol=1e-3
+* The loop decks run at reltol=1e-3 and trtol=50 with a 1 ns step
+* ceiling (doc/loop_time.rst).
+.option rshunt=1e12 reltol=1e-3 trtol=50
 
 .param imean = 20u
 .param istep = 100u
@@ -68,7 +68,7 @@ xco2n   o2n 0 cparasitic c=2f
 set wr_vecnames
 set wr_singlescale
 save v(vin) v(vset) i(vsnk) @b.xpd.bphoto[i]
-tran 0.25n 3.06u
+tran 1n 3.06u
 wrdata loop.txt v(vin) v(vset) i(vsnk) @b.xpd.bphoto[i]
 .endc
 

@@ -174,6 +174,27 @@ def rise_ns(step):
     return (high - low) * 1e9
 
 
+def reach_ns(step, light, fraction=0.9):
+    """First time the averaged sink reaches a fraction of the light, from the record's start."""
+    if light <= 0:
+        raise HaadexError(f"{step.source}: no light ({light * 1e6:.4g} uA)")
+    return crossing(step.times, step.averages, fraction * light, rising=True) * 1e9
+
+
+def light_level(record, light=LIGHT):
+    """Photocurrent over the record's final window."""
+    return float(np.mean(final_means(record, light)[-WINDOW_PERIODS:]))
+
+
+def ramp_ns(record, name="vdd", within=1e-3):
+    """Time at which the supply first comes within 1 mV of its final value."""
+    values = record[name]
+    arrived = np.abs(values - values[-1]) <= within
+    if not arrived.any() or values[-1] <= within:
+        raise HaadexError(f"{record.source}: the supply never rises")
+    return float(record.time[int(np.argmax(arrived))]) * 1e9
+
+
 def settle_mv(record, event):
     """Distance of the vin mean from the vset mean, 3 us after the event, from a record that is still."""
     start = event + SETTLE_AFTER

@@ -54,18 +54,31 @@ def loop_figures(record, bench):
     return figures
 
 
+def sweep_figures(record):
+    """Power-up figures with the time at which the sink reaches 90 % of the light."""
+    figures = loop_figures(record, "powerup")
+    step = loop.sink_step(record, loop.EVENTS["powerup"])
+    light = loop.light_level(record)
+    figures["reach_ns"] = loop.reach_ns(step, light)
+    figures["light_ua"] = light * 1e6
+    figures["ramp_ns"] = loop.ramp_ns(record)
+    return figures
+
+
 def figures(bench):
     if bench == "errors":
         record = read(record_path("errors.txt"))
         return errors_figures(record, setting("SIGNOFF_VDD"), setting("SIGNOFF_ISWING"))
+    if bench == "powerup_sweep":
+        return sweep_figures(read(record_path("loop.txt")))
     if bench in loop.EVENTS:
         return loop_figures(read(record_path("loop.txt")), bench)
-    raise HaadexError(f"unknown bench {bench!r}, expected errors, {', '.join(loop.EVENTS)}")
+    raise HaadexError(f"unknown bench {bench!r}, expected errors, powerup_sweep, {', '.join(loop.EVENTS)}")
 
 
 def main(argv):
     if len(argv) != 1:
-        print("usage: python3 -m haadex.post errors|powerup|step|stability", file=sys.stderr)
+        print("usage: python3 -m haadex.post errors|powerup|powerup_sweep|step|stability", file=sys.stderr)
         return 1
     try:
         values = figures(argv[0])

@@ -274,3 +274,48 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(WaveformError, match="garbled"):
         read(path)
+
+
+# ----------------------------------------------------------------------------
+# Power-up sweep
+# ----------------------------------------------------------------------------
+
+def powerup_ramp(reach, light=80e-6, stop=3.03e-6):
+    """Sink that ramps linearly to the light and reaches 90 % of it at reach."""
+    time = loop_time(stop)
+    sink = light * np.clip(time / (reach / 0.9), 0.0, 1.0)
+    return loop.sink_step(loop_record(sink, time), loop.EVENTS["powerup"])
+
+
+@pytest.mark.parametrize("reach", [150e-9, 600e-9])
+def test_reach_of_a_ramp(reach):
+    assert loop.reach_ns(powerup_ramp(reach), 80e-6) == pytest.approx(reach * 1e9, abs=2.0)
+
+
+def test_reach_is_read_against_the_light():
+    step = powerup_ramp(300e-9)
+    assert loop.reach_ns(step, 40e-6) == pytest.approx(150.0, abs=2.0)
+
+
+def test_reach_without_light_fails():
+    with pytest.raises(HaadexError, match="no light"):
+        loop.reach_ns(powerup_ramp(300e-9), 0.0)
+
+
+def test_reach_never_met_fails():
+    with pytest.raises(HaadexError, match="never reaches"):
+        loop.reach_ns(powerup_ramp(300e-9), 100e-6)
+
+
+@pytest.mark.parametrize("ramp", [10e-9, 1e-6])
+def test_supply_ramp(ramp):
+    time = loop_time(3.03e-6)
+    supply = 1.2 * np.clip(time / ramp, 0.0, 1.0)
+    record = Waveform(time, {"vdd": supply})
+    assert loop.ramp_ns(record) == pytest.approx(ramp * 1e9, rel=0.01, abs=0.3)
+
+
+def test_flat_supply_fails():
+    time = loop_time(1e-6)
+    with pytest.raises(HaadexError, match="never rises"):
+        loop.ramp_ns(Waveform(time, {"vdd": np.zeros_like(time)}))

@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import VSET, as_file, errors_record, loop_record, loop_time, second_order
@@ -135,6 +136,31 @@ def test_stability_figures(tmp_path):
     response = second_order(time, loop.EVENTS["stability"], 10e-6, 11e-6, 0.2, frequency=8e6)
     rise = time[response >= 10.9e-6][0] - time[response >= 10.1e-6][0]
     assert values["rise_ns"] == pytest.approx(rise * 1e9, abs=1.0)
+
+
+def write_sweep(folder, light, ramp, with_supply=True):
+    time = loop_time(3.03e-6)
+    sink = light * np.clip(time / (300e-9 / 0.9), 0.0, 1.0)
+    record = loop_record(sink, time)
+    record.columns["@b.xpd.bphoto[i]"] = np.full_like(time, light)
+    if with_supply:
+        record.columns["vdd"] = 1.2 * np.clip(time / ramp, 0.0, 1.0)
+    names = {"i(vsnk)": "i(vsnk)", "@b.xpd.bphoto[i]": "@b.xpd.bphoto[i]"}
+    as_file(record, folder / "loop.txt", names)
+
+
+def test_powerup_sweep_figures(tmp_path):
+    write_sweep(tmp_path, 10e-6, 1e-6)
+    values = figures(post("powerup_sweep", tmp_path))
+    assert values["reach_ns"] == pytest.approx(300.0, abs=2.0)
+    assert values["light_ua"] == pytest.approx(10.0, rel=1e-3)
+    assert values["ramp_ns"] == pytest.approx(1000.0, rel=0.01)
+    assert values["overshoot_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_powerup_sweep_needs_the_supply(tmp_path):
+    write_sweep(tmp_path, 10e-6, 1e-6, with_supply=False)
+    assert "no column vdd" in refused(post("powerup_sweep", tmp_path))
 
 
 def test_step_short_record_fails(tmp_path):
