@@ -9,8 +9,8 @@ stability: DC loop response to a 10 % mean step from the clocked state
 
 * Newton needs a 1 Tohm shunt on every node to find the operating point
 * of the loop together with the comparators. The loop decks run at
-* reltol=1e-3 and trtol=50 with a 1 ns step ceiling (doc/loop_time.rst).
-.option rshunt=1e12 reltol=1e-3 trtol=50
+* reltol=1e-3 (doc/attempts/loop_ci_time.rst compares it with 1e-4).
+.option rshunt=1e12 reltol=1e-3
 
 * imean comes from the run (10 and 150 uA): a default here would replace it
 .param tstep = 140n
@@ -122,7 +122,7 @@ alterparam hold       = 1
 * probe A
 reset
 save i(vsnk) v(xloop.ctrl) v(xloop.zero) v(xloop.gs) v(xloop.gn) v(xloop.gp) v(xloop.floor)
-tran 1n 129n
+tran 0.25n 129n
 meas tran sink_a  avg i(vsnk) from=96n to=128n
 meas tran ctrl_a  find v(xloop.ctrl) at=128n
 meas tran zero_a  find v(xloop.zero) at=128n
@@ -142,14 +142,14 @@ alterparam floor_init = $&floor_a
 * with the control voltage there, and with 2 mV more across Cz
 reset
 save i(vsnk)
-tran 1n 64n
+tran 0.25n 64n
 meas tran sink_0 avg i(vsnk) from=32n to=64n
 set sink_0 = "$&sink_0"
 let ctrl_b = $ctrl_a + 2m
 alterparam ctrl_init = $&ctrl_b
 reset
 save i(vsnk)
-tran 1n 64n
+tran 0.25n 64n
 meas tran sink_b avg i(vsnk) from=32n to=64n
 let slope = (sink_b - $sink_0)/2m
 let ctrl_start = $ctrl_a + ($&light - $sink_0)/slope
@@ -161,7 +161,7 @@ alterparam ctrl_init = $&ctrl_start
 alterparam thold     = 64n
 reset
 save v(vin) v(vset) i(vsnk) @b.xpd.bphoto[i]
-tran 1n $&tstop
+tran 0.25n $&tstop
 set wr_vecnames
 set wr_singlescale
 wrdata loop.txt v(vin) v(vset) i(vsnk) @b.xpd.bphoto[i]

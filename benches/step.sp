@@ -10,9 +10,9 @@ step: DC loop response to a 20 to 120 uA mean step
 * Newton needs a 1 Tohm shunt on every node to find the operating point
 * of the loop together with the comparators. Without it ngspice falls back
 * to a transient operating point that leaves vin up to 0.25 V off vset.
-* The loop decks run at reltol=1e-3 and trtol=50 with a 1 ns step
+* The loop decks run at reltol=1e-3 and trtol=20 with a 1 ns step
 * ceiling (doc/loop_time.rst).
-.option rshunt=1e12 reltol=1e-3 trtol=50
+.option rshunt=1e12 reltol=1e-3 trtol=20
 
 .param imean = 20u
 .param istep = 100u
