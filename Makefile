@@ -7,6 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUTSIDE := runs/outside_ci.toml
 RECORDS := build/runs
 SWEEP_CORNERS ?= typ
+SWEEP_RAMPS   ?= 10n 1u
+SWEEP_LIGHTS  ?= 10u 80u 150u
 
 .PHONY: all build test pytest signoff typ-run plot-deps pattern layout lock clean \
         sensitivity-offset-free offset-seeds crossings powerup-sweep
@@ -71,15 +73,16 @@ crossings: build
 # one run at a time: every run is a 3 us record of the whole receiver
 powerup-sweep: build
 	@mkdir -p $(RECORDS)
-	for corner in $(SWEEP_CORNERS); do \
-	    for ramp in 10n 1u; do \
-	        for light in 10u 80u 150u; do \
+	@for corner in $(SWEEP_CORNERS); do \
+	    for ramp in $(SWEEP_RAMPS); do \
+	        for light in $(SWEEP_LIGHTS); do \
+	            run=$${corner}_$${ramp}_$$light; \
 	            echo "== powerup_sweep $$corner tramp=$$ramp imean=$$light"; \
 	            signoff sim $(OUTSIDE) powerup_sweep --corner $$corner --at tramp=$$ramp --at imean=$$light \
-	                --out build/signoff/powerup_sweep_$${corner}_$${ramp}_$$light; \
+	                --out build/signoff/powerup_sweep_$$run 2>&1 | tee $(RECORDS)/powerup_sweep_$$run.txt; \
 	        done; \
 	    done; \
-	done 2>&1 | tee $(RECORDS)/powerup_sweep.txt
+	done
 
 # drawn core cells: GDS under build/layout, pictures in doc/plots
 layout:

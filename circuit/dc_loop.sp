@@ -19,6 +19,12 @@
 * follows the clamp's excess. 1/8 of the excess flows into ctrl and out
 * of zero (or the reverse), so it charges Cz alone.
 *
+* Power-up clamp. While the start-up guard holds the sink off, a second
+* clamp with its gate on bgood keeps vin a threshold above bgood, so vin
+* stays under vdd + 0.3 V through the supply ramp, where the photodiode
+* also couples the vpd ramp onto vin. Once bgood is up the wide up clamp
+* holds vin alone until the sink takes the light.
+*
 * Leakage into ctrl. Every device that reaches ctrl and sits off at
 * balance is a stack of two, and the nodes that drive them have small
 * pull-ups or pull-downs that absorb the leakage of the stage before, so
@@ -150,8 +156,9 @@ xmgdp gdz  gp   vdd  vdd sg13_lv_pmos w=0.3u l=2u              $ one tail unit
 * Slew boost
 * ==================================================================
 * up: the clamp takes vin above vset; vin sits on the middle diffusions.
-xmcu  vin  vset cu   vdd sg13_lv_pmos w=40u l=0.13u ng=4        $ holds vin below vdd + 0.3 V with 80 uA at slow_cold
-xmru  vset vset ru   vdd sg13_lv_pmos w=10u l=0.13u             $ one clamp finger at vin = vset
+xmcu  vin  vset cu   vdd sg13_lv_pmos w=80u l=0.13u ng=8        $ 80 uA at vdd + 0.27 V at slow_cold, once bgood is up
+xmca  vin  bgood cu  vdd sg13_lv_pmos w=4u l=0.13u              $ start-up clamp, off once bgood reaches vdd
+xmru  vset vset ru   vdd sg13_lv_pmos w=20u l=0.13u ng=2        $ two clamp fingers at vin = vset, a quarter of xmcu
 xmrun ru   ru   vss  vss sg13_lv_nmos w=0.5u l=1u              $ replica's diode
 xmruk cu   ru   vss  vss sg13_lv_nmos w=8u l=1u ng=16          $ 16 x 1/4: four times the clamp's balance current
 xmcun cu   cu   cun  vss sg13_lv_nmos w=1.2u l=0.13u ng=8      $ clamp diode, eight stacked units

@@ -229,9 +229,11 @@ in the README's results table, which names the run that made them.
    * - DR-20
      - The up clamp holds vin at 1.34 V with a 1.08 V supply at power-up.
      - minor
-     - vin below vdd + 0.3 V after the supply has ramped.
+     - vin below vdd + 0.3 V after the supply has ramped: a wider up
+       clamp and a start-up clamp on bgood
+       (doc/failures/powerup_vin_above_supply.rst).
      - The ``powerup`` bench prints the highest vin after the supply
-       ramp.
+       ramp, and the row ``powerup_vin`` holds it under 300 mV.
    * - DR-21
      - Kick threshold read on the held node, step sample points fixed to
        the typical hold edge, MIMs under 1.3 um2, cascode and V-to-I out

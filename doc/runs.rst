@@ -85,3 +85,10 @@ Both miss the specification's 4 mV. The failing samples fail at 0.98 V,
 where the trim weight is about 1.5 times the weight at 0.72 V, and the
 extracted internal nodes carry 12.5 fF of wiring that the schematic did not
 have (notes: Tail current follows the input level, Unequal wiring on the sense amplifier's internal nodes).
+
+2.3 Power-up sweep
+------------------
+
+`make powerup-sweep` runs the ``powerup`` deck at 10, 80 and 150 uA with
+10 ns and 1 us supply ramps. Its records and results are in
+doc/powerup_sweep.rst.

@@ -1,0 +1,61 @@
+vin above the supply at power-up
+================================
+
+1 Failure
+---------
+
+The ``powerup`` bench printed vin_over_vdd_mv = 329.7 at slow_cold on the
+drawn core (`signoff sim signoff/rx.toml powerup --corner slow_cold`,
+first-cut loop-deck settings of revision 234d7a3): vin was 330 mV above
+the 1.08 V supply at the end of the 10 ns ramp and 292 mV above it while
+the sink was held off. The PMOS devices with a diffusion on vin (the up
+clamp, the sampler's transmission gates) have their wells on vdd, so the
+review's limit is vdd + 0.3 V.
+
+2 Cause
+-------
+
+The start-up guard holds the sink off for about 140 ns at slow_cold, and
+meanwhile the up clamp, whose gate is on vset, carries all of the light.
+At the end of the ramp it also carries the photodiode's displacement
+current from the vpd ramp (420 fF at 108 mV/ns, about 45 uA). The slow,
+cold PMOS needs vin 0.52 V above vset for 80 uA and 0.56 V for 125 uA.
+
+3 Fix
+-----
+
+The up clamp is twice as wide (w=80u ng=8, replica two fingers, so the
+balance current taken off is still four times the clamp's), and a
+start-up clamp ``xmca`` (w=4u) with its gate on bgood holds vin a
+threshold above bgood while the guard holds the sink. Neither alone was
+enough (doc/attempts/powerup_vin_attempt_1 and 2). The highest vin now comes at about 139 ns,
+when bgood is up and the wide clamp holds vin until the sink takes the
+light.
+
+4 Runs
+------
+
+`signoff sim signoff/rx.toml BENCH --corner C` on the drawn core with the
+loop decks of revision a432ae3, before and after the fix, gave the
+figures below (overshoot, settle and, for ``powerup``, vin_over_vdd_mv).
+A negative vin_over_vdd_mv means that vin stayed under the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - powerup slow_cold
+     - 1.309 %, 0.184 mV, 329.7 mV
+     - 1.270 %, 0.192 mV, 272.7 mV
+   * - powerup fast
+     - not run
+     - 1.544 %, 0.391 mV, -51.2 mV
+   * - step slow_cold
+     - 0.496 %, 0.045 mV
+     - 0.502 %, 0.082 mV
+   * - step fast
+     - not run
+     - 1.129 %, 0.276 mV
+__MORE__
