@@ -8,9 +8,12 @@ SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUTSIDE := runs/outside_ci.toml
 RECORDS := build/runs
+SWEEP_CORNERS ?= typ
+SWEEP_RAMPS   ?= 10n 1u
+SWEEP_LIGHTS  ?= 10u 80u 150u
 
 .PHONY: all build test pytest signoff typ-run plot-deps pattern layout lock clean \
-        sensitivity-offset-free offset-seeds crossings logic flow model-ber budget
+        sensitivity-offset-free offset-seeds crossings logic flow model-ber budget powerup-sweep
 
 all: test
 
@@ -92,6 +95,20 @@ model-ber: build plot-deps
 	    status=$$?; cat $(RECORDS)/model.txt; exit $$status
 	$(PYTHON) -m haadex.model ber $(MODEL_RUN)/spec/model/typ/model build/model_ber > $(RECORDS)/model_ber.txt; \
 	    status=$$?; cat $(RECORDS)/model_ber.txt; exit $$status
+
+# one run at a time: every run is a 3 us record of the whole receiver
+powerup-sweep: build
+	@mkdir -p $(RECORDS)
+	@for corner in $(SWEEP_CORNERS); do \
+	    for ramp in $(SWEEP_RAMPS); do \
+	        for light in $(SWEEP_LIGHTS); do \
+	            run=$${corner}_$${ramp}_$$light; \
+	            echo "== powerup_sweep $$corner tramp=$$ramp imean=$$light"; \
+	            signoff sim $(OUTSIDE) powerup_sweep --corner $$corner --at tramp=$$ramp --at imean=$$light \
+	                --out build/signoff/powerup_sweep_$$run 2>&1 | tee $(RECORDS)/powerup_sweep_$$run.txt; \
+	        done; \
+	    done; \
+	done
 
 # drawn core cells: GDS under build/layout, pictures in doc/plots
 layout:
