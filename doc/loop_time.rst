@@ -190,9 +190,9 @@ Whole records were run with `signoff sim signoff/rx.toml BENCH --corner
 C` under `/usr/bin/time -v` on the drawn core with the loop of revision
 234d7a3, first with the first cut's settings (revision 234d7a3, the
 power-up deck's ramp already a parameter of the same 10 ns), then with
-trtol=50 and the 1 ns ceiling (revision 42afc28), then with trtol=20 and
-the 1 ns ceiling (the settings of section 1, revision a432ae3). slow_cold is the slowest
-corner here: its ``step`` run took the longest. The CPU seconds are user
+trtol=50 and the 1 ns ceiling (revision 42afc28), then with trtol=20
+and the 1 ns ceiling (the settings of section 1, revision a432ae3).
+slow_cold is the slowest corner here: its ``step`` run took the longest. The CPU seconds are user
 plus system time of the whole ``signoff sim`` (extraction included), with
 four to six other simulations on the machine.
 
@@ -234,13 +234,10 @@ of the first cut, against the 1 % point and 0.5 mV allowed.
 At trtol=50 the means over one clock period scatter by about 0.5 mV in
 vin, where the first cut's scatter by 0.1 mV, and at slow_cold that was
 enough for ``haadex.loop`` to refuse both records as still moving (1 mV
-band). The scatter follows where the timepoints fall on the clock edges
-from period to period. At trtol=20 the final 25 periods of vin span
-0.54 mV (``powerup`` typ), 0.55 mV (``step`` typ), 0.26 mV (``powerup``
-slow_cold) and 0.25 mV (``step`` slow_cold), against 0.16 to 0.19 mV in
-the first cut. trtol=20
-cost about as much as trtol=50 for ``powerup``, because most of the saving
-is the rejected timepoints, which trtol=20 already removes.
+band). At trtol=20 the final 25 periods of vin span 0.54 mV (``powerup``
+typ), 0.55 mV (``step`` typ), 0.26 mV (``powerup`` slow_cold) and 0.25 mV
+(``step`` slow_cold), against 0.16 to 0.19 mV in the first cut. For
+``powerup``, trtol=20 cost about as much CPU time as trtol=50.
 
 The stability bench checks its start on the sink within 3 % of a 1 uA
 step, so its sink's period means must scatter by less than 30 nA. The

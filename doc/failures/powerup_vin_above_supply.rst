@@ -35,8 +35,8 @@ light.
 4 Runs
 ------
 
-`signoff sim signoff/rx.toml BENCH --corner C` on the drawn core with the
-loop decks of revision a432ae3, before and after the fix, gave the
+`signoff sim signoff/rx.toml BENCH --corner C` on the drawn core, before
+the fix at revision a432ae3 and after it at revision 84713e6, gave the
 figures below (overshoot, settle and, for ``powerup``, vin_over_vdd_mv).
 A negative vin_over_vdd_mv means that vin stayed under the supply.
 
@@ -46,6 +46,9 @@ A negative vin_over_vdd_mv means that vin stayed under the supply.
    * - Run
      - Before
      - After
+   * - powerup typ
+     - 0.760 %, 0.295 mV, 110.4 mV
+     - 0.737 %, 0.304 mV, 66.9 mV (the sweep's 80 uA, 10 ns run)
    * - powerup slow_cold
      - 1.309 %, 0.184 mV, 329.7 mV
      - 1.270 %, 0.192 mV, 272.7 mV
@@ -58,4 +61,14 @@ A negative vin_over_vdd_mv means that vin stayed under the supply.
    * - step fast
      - not run
      - 1.129 %, 0.276 mV
-__MORE__
+   * - stability slow_cold, 10 uA
+     - 23.7 % (CI run of revision 74e0078)
+     - 23.56 %, rise 163.8 ns
+   * - stability fast, 10 uA
+     - 17.7 % (CI run of revision 74e0078)
+     - 17.54 %, rise 82.0 ns
+
+The stability runs keep the first cut's solver settings, as in the CI run
+that gave their figures before the fix. The leak, kick, error and
+sensitivity benches were not rerun on the revised clamps, which double the
+up clamp's capacitance on vin and add the start-up clamp's.
