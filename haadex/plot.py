@@ -7,11 +7,24 @@ from pathlib import Path
 from . import pattern as pat
 
 
-def decisions(record, target, supply=1.2, title=None, start=None, stop=None):
-    """vin and the two decision outputs over three pattern periods."""
+def pyplot():
+    """matplotlib's pyplot on the file-only backend."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
+
+
+def save(figure, target):
+    figure.tight_layout()
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+    pyplot().close(figure)
+
+
+def decisions(record, target, supply=1.2, title=None, start=None, stop=None):
+    """vin and the two decision outputs over three pattern periods."""
+    plt = pyplot()
 
     start = pat.boundary(pat.ERRORS.first_counted) if start is None else start
     stop = start + 3 * pat.PERIOD if stop is None else stop
@@ -31,17 +44,12 @@ def decisions(record, target, supply=1.2, title=None, start=None, stop=None):
     bottom.set_xlabel("time (ns)")
     bottom.legend(loc="upper right", fontsize=8)
     bottom.grid(alpha=0.3)
-    figure.tight_layout()
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def ber(results, target, title=None):
     """Bit-error rate against swing, one line a mean; a point without errors is drawn at 1/bits."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axis = plt.subplots(figsize=(6, 3.8), dpi=100)
     for mean in sorted({result["mean_ua"] for result in results}):
@@ -59,17 +67,12 @@ def ber(results, target, title=None):
         axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def loop_step(records, target, title=None):
     """Sink current and light against time, one panel a record, from loop deck records."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axes = plt.subplots(len(records), 1, sharex=True, figsize=(7, 1.6 + 1.6 * len(records)),
                                 dpi=100, squeeze=False)
@@ -83,17 +86,12 @@ def loop_step(records, target, title=None):
     axes[-1, 0].set_xlabel("time (us)")
     if title:
         figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def offset_histogram(samples, target, title=None):
     """Trimmed and untrimmed offsets of the fixed seeds, one colour a corner."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3), dpi=100)
     for corner, values in sorted(samples.items()):
@@ -106,10 +104,7 @@ def offset_histogram(samples, target, title=None):
     right.legend(fontsize=8)
     if title:
         figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 # ----------------------------------------------------------------------------
