@@ -60,17 +60,19 @@ xfree  sp sn lat sabias 0 0 0 0 0 thi 0 0 0 0 0 thi fp fn vdd 0 sense_amp
 * ============================================================================
 * Sink at the highest mean
 * ============================================================================
-* For the op the control node and vin are free and the loop finds its own
-* point; the two 1 Tohm resistors then drop to 1 mohm with their sources
-* set to that point, and the sink's current noise is read in vhold.
+* vin and the control node are held through 1 mohm, and a secant step on
+* the control voltage brings the held current to zero, so the sink carries
+* the light. The free loop's operating point fails to converge at slow_cold
+* since the power-up clamp, and a held loop converges at every corner. The
+* sink's current noise is read in vhold.
 xpd    vpd node pat photodiode imean={imean} iswing=0
 vpat   pat 0 0
 xvset  vset vset_source
 xloop  node node vset nbias phi1 phi1_b phi2 phi2_b vdd 0 dc_loop
-vctrl  ctrl_hold 0 0.4
-rctrl  ctrl_hold xloop.ctrl 1e12
+vctrl  ctrl_hold 0 0.45
+rctrl  ctrl_hold xloop.ctrl 1m
 vhold  hold 0 dc 0.85 ac 1
-rhold  hold node 1e12
+rhold  hold node 1m
 hsink  sense_sink 0 vhold 1
 
 * ============================================================================
@@ -85,37 +87,43 @@ set wr_vecnames
 set wr_singlescale
 set noisetotal = 0
 
-* loop operating point, then held
+* control voltage at which the held sink takes the light
 op
-let ctrl_op = v(xloop.ctrl)
+let held_lo = i(vhold)
+set held_lo = "$&held_lo"
+alter vctrl dc = 0.46
+op
+let held_hi = i(vhold)
+let ctrl_op = 0.45 - $held_lo*0.01/(held_hi - $held_lo)
+set ctrl_op = "$&ctrl_op"
+alter vctrl dc = $ctrl_op
+op
+let held_op = i(vhold)*1e9
 let node_op = v(node)
-echo "ctrl_op_v = $&ctrl_op"
+echo "ctrl_op_v = $ctrl_op"
 echo "node_op_v = $&node_op"
-alter vctrl dc = $&ctrl_op
-alter vhold dc = $&node_op
-alter rctrl = 1m
-alter rhold = 1m
+echo "held_op_na = $&held_op"
 
 * hold node
+* After each noise run its integrated plot is current and its spectrum is
+* the previous plot; plot numbers count the operating points too.
 noise v(v1) vtrack dec 20 1meg 1t
-setplot noise2
 echo "hold_rms_v = $&onoise_total"
-setplot noise1
+setplot previous
 wrdata noise_hold.txt onoise_spectrum
 
 * sense amplifier, input-referred
 noise v(sense_p, sense_n) vsp dec 20 1meg 100g
-setplot noise3
+setplot previous
 wrdata noise_sense.txt inoise_spectrum
 
 * sink current
 noise v(sense_sink) vhold dec 20 1k 100g
-setplot noise5
+setplot previous
 wrdata noise_sink.txt onoise_spectrum
 
 * rsil at 10 kohm
 noise v(res_out) vres dec 20 1k 1g
-setplot noise8
 echo "rsil_rms_v = $&onoise_total"
 * integration window of the free sense amplifier
 * Last, because its save list would leave the noise runs empty.

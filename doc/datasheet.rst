@@ -268,6 +268,10 @@ terms at each corner are below, from ``make budget``.
      - 4.70
 
 The definitions of the terms and the command are in doc/error_budget.rst.
+The budget ran on commit dfa71d4, before the wider up clamp of the
+power-up fix (doc/failures/powerup_vin_above_supply.rst) added 25 fF to
+C_vin, so every step of the current receiver is about 4 % smaller than in
+the tables above.
 
 The budget leaves about 6 mV at 8 uA where the transistors still make
 errors. The errors sit at the second and third bit of a run on the
@@ -396,4 +400,40 @@ A short or long frame, or a frame during reset, changes no register.
 13 Not met
 ==========
 
-NOT_MET
+The rows below are not met. Each stands in ``signoff/pending`` with its
+reason, and where three attempts have been recorded they are in
+``doc/attempts/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 70
+
+   * - Row
+     - Figure and reason
+   * - errors_6u
+     - ERR6 errors at 6 uA (bisected sensitivity SENS uA). The 16.2 mV trim
+       shift (4 mV plus seven sigma of the noise estimate) takes most of
+       the 19.6 mV step on the 611 fF node, and the sink's current noise
+       is 1.44 of the 1.72 mV rms. Three attempts (errors_attempt_1 to 3).
+   * - errors_8u
+     - ERR8 errors at 8 uA. The errors fall at the second and third bit of a
+       run on the amplifier whose shift is adverse, where about 6 mV of
+       in-circuit threshold is not in the balance code. Three attempts.
+   * - offset
+     - OFFSET mV worst of 30 seeds at slow. The held code overshoots at
+       0.98 V, where the trim weight is about 1.16 times its weight at
+       0.85 V, where the code is chosen. Three attempts (offset_attempt_1
+       to 3).
+   * - kick_step_spread, kick_threshold_shift
+     - project rows on the kick of the sense amplifiers on the hold
+       nodes; seven recorded attempts (doc/attempts/dr1_attempt_1 to 7).
+   * - rise_ratio (goal)
+     - RISE: the V-to-I resistor (rsil) spreads 2.2 times over the corners.
+   * - decision_time (sense_amp)
+     - 0.78 to 1.51 ns against 0.4 ns for 1 mV held; the drawn inner nodes
+       carry 12.5 fF of wiring.
+   * - ci_time
+     - CITIME CPU s against 12,000, three attempts (ci_time_attempt_2 and 3,
+       loop_ci_time).
+
+The worst-seed run of the whole receiver is not built.
