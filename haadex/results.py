@@ -28,7 +28,8 @@ def read(path):
         if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
             raise HaadexError(f"{path}: not a values table")
         for line in reader:
-            match = POINT.match(line["where"])
+            # a statistic row names its statistic after a comma
+            match = POINT.match(line["where"].split(",")[0])
             if not match or match.group("corner") not in CORNERS:
                 raise HaadexError(f"{path}: unreadable place {line['where']!r}")
             try:

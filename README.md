@@ -65,56 +65,59 @@ The ports of the top level are listed below.
 
 ## 2 Results
 
-The figures below come from the whole CI run of revision 74e0078 on the
-drawn and extracted core (`signoff run signoff/rx.toml` in a clean clone,
-8 cores) where it gave them, and otherwise from the `signoff sim` run named
-beside them. Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C),
-slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C). Every error
-and sensitivity run carries the trim shift of section 5. Rows that are not
-met are listed in `signoff/pending` with their reasons.
+The figures below come from the whole CI run of commit 3981e29 on the
+drawn and extracted core (`.ci/run` in a clean clone with an empty HOME,
+8 cores), unless a note names another run. Corners are typ (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V, -40 C) and fast
+(ff, 1.32 V, -40 C). Every error and sensitivity run carries the trim shift
+of section 5. Where a row has two means, the figures are at 10 and 150 uA.
+Rows that are not met are listed in `signoff/pending` with their reasons,
+and the datasheet (`doc/datasheet.rst`) has every row.
 
-| Row                  | Limit    | typ      | slow     | slow_cold | fast     | Netlist   | Status  |
-|----------------------|----------|----------|----------|-----------|----------|-----------|---------|
-| errors_6u            | 0 bits   | 94       |          |           |          | extracted | pending |
-| sensitivity (stretch)| 6 uA     | 8.6 uA   |          |           |          | extracted | printed |
-| power                | 1000 uW  | 379 uW   |          |           |          | extracted | met     |
-| errors_8u, node_mean, last_step | | refused | refused | refused  | refused  | extracted | pending |
-| offset, worst of 30  | 4 mV     | 3.24     | 8.01     | 5.27      | 2.93     | extracted | pending |
-| loop_overshoot 10/150 uA | 25 % | 18.7/3.6 | 5.7/0.2 | 23.7/2.8 | 17.7/7.7 | extracted | met |
-| powerup_overshoot    | 25 %     | 0.75 (c) | 0.17 (c) | 1.36 (c)  | 1.54 (c) | schematic | met (c) |
-| powerup_settle       | 10 mV    | 0.36 (c) | 0.53 (c) | 0.18 (c)  | 0.25 (c) | schematic | met (c) |
-| step_overshoot       | 25 %     | 0.57 (c) | 0.11 (c) | 0.49 (c)  | 1.14 (c) | schematic | met (c) |
-| step_settle          | 10 mV    | 0.30 (c) | 0.30 (c) | 0.09 (c)  | 0.23 (c) | schematic | met (c) |
+| Row                  | Limit    | typ      | slow     | slow_cold | fast     | Status  |
+|----------------------|----------|----------|----------|-----------|----------|---------|
+| errors_6u            | 0 bits   | 94       |          |           |          | pending |
+| sensitivity (stretch)| 6 uA     | 9.0 uA   |          |           |          | printed |
+| errors_8u            | 0 bits   | 19 / 13  | 13 / 13  | (a)       | 25 / 25  | pending |
+| node_mean            | 60 mV    | 6.5 / 7.8 | 2.3 / 0.1 | (a)     | 8.8 / 8.6 | met     |
+| last_step            | 0.8      | 1.01 / 0.93 | 0.93 / 0.84 | (a) | 1.08 / 1.00 | met  |
+| power                | 1000 uW  | 379 uW   |          |           |          | met     |
+| offset, worst of 30  | 4 mV     | 3.24     | 8.01     | 5.27      | 2.93     | pending |
+| powerup_overshoot    | 25 %     | 0.74     | 0.13     | 1.27      | 1.54     | met     |
+| powerup_settle       | 10 mV    | 0.30     | 0.51     | 0.19      | 0.39     | met     |
+| step_overshoot       | 25 %     | 0.57     | 0.09     | 0.50      | 1.13     | met     |
+| step_settle          | 10 mV    | 0.38     | 0.26     | 0.08      | 0.28     | met     |
+| loop_overshoot       | 25 %     | 18.3 / 3.5 | 3.0 / 0.1 | 23.6 / 2.8 | 17.5 / 8.0 | met |
+| model_sensitivity (stretch) |  | 7.31 uA  |          |           |          | printed |
+| model_error_pct (goal) | 20 %   | 18.75 %  |          |           |          | met     |
+| logic_failures, logic_unknowns | 0 | 0, 0 |         |           |          | met     |
+| flow setup, hold slack | 0 ns   |          | 6.16 (b) |           | 0.20 (b) | met     |
+| flow_violations      | 0        | 0        |          |           |          | met     |
 
 The project's own rows cover the review findings.
 
-| Row                  | Limit    | typ      | slow     | slow_cold | fast     | Netlist   | Status  |
-|----------------------|----------|----------|----------|-----------|----------|-----------|---------|
-| kick_step_spread     | 0.5 mV   | 0.73     |          | 2.08 (a)  | 1.52 (a) | see notes | pending |
-| kick_threshold_shift | 1 mV     | 0.05 (d) |          | 0.20 (a)  | 11.66 (a)| see notes | pending |
-| sink_pole            | 40 MHz   | 68.5 (c) | 55.4 (c) | 83.3 (c)  | 79.8 (c) | schematic | met (c) |
-| scres_error          | 10 %     | 0.6 (c)  | 9.1 (c)  | 6.1 (c)   | 6.7 (c)  | schematic | met (c) |
-| leak_offset          | 5 mV     | 0.31 (c) | 1.01 (c) | 0.12 (c)  | 0.21 (c) | schematic | met (c) |
-| rise_ratio (goal)    | 3        | 3.39     |          |           |          | extracted | pending |
-| hold_step_error, sampler | 2 mV | 0.81     | 0.87     |           | 0.89     | extracted | met     |
-| decision_time, sense_amp | 0.4 ns | 1.06   | 1.51     |           | 0.78     | extracted | pending |
+| Row                  | Limit    | typ      | slow     | slow_cold | fast     | Status  |
+|----------------------|----------|----------|----------|-----------|----------|---------|
+| kick_step_spread     | 0.5 mV   | 0.73     |          | 1.52      | 0.67     | pending |
+| kick_threshold_shift | 1 mV     | 0.10     |          | 0.21      | 8.20     | pending |
+| sink_pole            | 40 MHz   | 68.5     | 55.4     | 83.3      | 79.8     | met     |
+| scres_error          | 10 %     | 0.36     | 8.81     | 6.67      | 9.74     | met     |
+| leak_offset          | 5 mV     | 0.31     | 1.01     | 0.12      | 0.21     | met     |
+| powerup_vin          | 300 mV   | 66.9     | 159.9    | 272.7     | -51.2    | met     |
+| rise_ratio (goal)    | 3        | 4.23     |          |           |          | pending |
+| hold_step_error, sampler | 2 mV | 1.00     | 1.06     |           | 1.08     | met     |
+| decision_time, sense_amp | 0.4 ns | 1.06   | 1.51     |           | 0.78     | pending |
 
-Sources: (a) `signoff sim signoff/rx.toml offset` or `kick` on the
-schematic sense amplifier of revision 79632ba; (b) `make offset-seeds`,
-seeds 1 to 30, extracted sense amplifier, revision 56b5fda; (c) `signoff sim`
-of each loop bench at each corner on the schematic core of the loop's
-revision; (d) `signoff sim signoff/rx.toml kick --corner typ` on the drawn
-cells. The sampler and sense-amplifier rows come from `signoff run
-signoff/sampler.toml` and `signoff run signoff/sense_amp.toml`. In the CI
-run of 74e0078 the loop decks on the drawn core ran past their 12-minute
-time-outs, which are now 30 minutes, so their rows on the extracted core
-come from the next whole run.
+(a) In that run the noise deck's operating point at slow_cold fell back to
+a transient one, so the three error runs there stopped. The deck now holds
+the loop for its operating point, and the slow_cold error runs of the next
+commit are in `doc/attempts/errors_attempt_3.rst`. (b) The flow's own
+Liberty corners with a 5 % derate (setup at slow, hold at fast).
 
 The noise estimate (`noise` bench, `doc/noise_estimate.rst`) is 1.72 mV rms
-at typ on the revised loop, so the shift is 16.2 mV (40 LSB of 0.41 mV on the
-extracted sense amplifier, whose balance code is -3). Offset-free, the
-schematic core decoded down to 0.68 uA (`make sensitivity-offset-free`,
-doc/runs.rst).
+at typ, so the shift is 16.2 mV (40 LSB of 0.41 mV on the extracted sense
+amplifier, whose balance code is -3). The error budget
+(`doc/error_budget.rst`) leaves no margin at 6 uA at any corner.
 
 ## 3 Use
 
@@ -206,32 +209,36 @@ Liberty corners and a 5 % derate (doc/config_logic.rst). The error budget
 
 ### 5.1 CPU time
 
-The table below gives the seconds of every ngspice run of the CI run of
-revision 74e0078, taken from each run folder (`python3 -m haadex.cputime
-build/signoff/rx/spec`). ngspice runs on one thread, and with eight benches
-side by side on 8 cores a run's time is close to its CPU time. `.ci/run`
-also prints the shell's own CPU seconds of the whole run at its end. In
-that run the powerup and step decks on the drawn core reached their
-12-minute time-outs, so their lines are the time-outs, not finished runs.
+`.ci/run` prints the shell's CPU seconds at its end. The whole CI run of
+commit 3981e29 took 24,879 s of user and 137 s of system CPU time (25,016 s)
+and 3711 s of wall time on 8 cores, against the budget of 12,000 s, so
+`ci_time` stays pending. The table below gives each bench's run seconds,
+from its run folders (`python3 -m haadex.cputime build/signoff/rx/spec`),
+with eight runs side by side, so a run's seconds are a little over its CPU
+time.
 
 | Bench | Runs | Seconds | Longest run |
 |-------|------|---------|-------------|
-| errors | 75 | 8492 | 532 |
-| sens | 13 | 3597 | 541 |
-| latency | 25 | 3429 | 308 |
-| stability | 8 | 2872 | 381 |
-| offset | 120 | 2450 | 27 |
-| kick | 3 | 198 | 68 |
-| leak | 4 | 176 | 46 |
-| scres | 1 | 46 | 46 |
-| step | 4 | 45 | 18 |
-| sink_ac | 4 | 32 | 9 |
-| powerup | 4 | 7 | 2 |
-| all finished runs | 261 | 21343 | |
+| errors | 45 | 7289 | 713 |
+| sens | 10 | 4768 | 692 |
+| powerup | 4 | 3087 | 850 |
+| latency | 8 | 2812 | 383 |
+| step | 4 | 2775 | 794 |
+| offset | 120 | 2596 | 29 |
+| stability | 8 | 2513 | 395 |
+| kick | 3 | 1521 | 520 |
+| model | 7 | 473 | 155 |
+| leak | 4 | 398 | 111 |
+| scres | 4 | 286 | 84 |
+| noise | 4 | 153 | 48 |
+| sink_ac | 4 | 45 | 13 |
+| all ngspice runs | 225 | 28715 | |
 
-The run was read at 07:51, before its kick, noise and fault runs had ended, so
-those lines are short or missing. The error benches alone took about
-8,500 s, far over their 1,600 s budget, so `ci_time` stays pending.
+The logic bench took 3 s and the flow 91 s (doc/config_logic.rst), and the
+four planted faults of `rx.toml` 170 s. The error runs that stopped at
+slow_cold in that run would add about 1,500 s. The largest lever left is
+the drawn sense amplifier's tail bias, whose 64 fingers the extraction
+lists one by one (doc/attempts/ci_time_attempt_3.rst).
 
 ## 6 Layout
 
