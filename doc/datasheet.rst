@@ -131,12 +131,59 @@ amplifiers), with the other blocks as schematics. Every error and
 sensitivity run moves the two trim codes apart by 4 mV of trimmed offset
 plus seven sigma of the .noise estimate (section 7).
 
-RESULTS_TABLE
+.. include:: results.rst
+
+The error rows of the 8 uA runs are not in that table, because the run's
+three error runs at slow_cold stopped (section 5.1). Their figures at the
+other corners are below, at 10 and 150 uA of mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 16 16 16
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - errors_8u
+     - 0 bits
+     - 19 / 13
+     - 13 / 13
+     - 28 / 33
+     - 25 / 25
+   * - node_mean
+     - 60 mV
+     - 6.52 / 7.78
+     - 2.29 / 0.09
+     - 5.02 / 7.00
+     - 8.82 / 8.62
+   * - last_step
+     - 0.8
+     - 1.01 / 0.93
+     - 0.93 / 0.84
+     - 1.02 / 0.96
+     - 1.08 / 1.00
+
+The drawn cells' own rows are in section 10.
 
 5.1 Runs
 --------
 
-RESULTS_RUNS
+The table comes from the whole CI run of commit 3981e29 (``.ci/run`` in a
+clean clone with an empty HOME, 8 cores), generated from its
+``build/signoff/rx/spec/values.csv`` by ``python3 -m haadex.results``. In
+that run the noise deck's operating point at slow_cold fell back to a
+transient one, which the benches refuse, so the noise row and the three
+error runs at slow_cold gave no figures. The noise deck now holds the loop
+for its operating point (commit 3198774 and later), and the slow_cold
+columns of the error rows above come from ``signoff sim signoff/rx.toml
+errors --corner slow_cold --at imean=10u,150u --at iswing=8u`` on that
+commit. The plots ``doc/plots/loop_step.png`` and
+``doc/plots/offset_histogram.png`` come from the same CI run
+(``python3 -m haadex.plot``), and ``doc/plots/typ_6u.png`` from ``make
+typ-run``, which shows both amplifiers pinned by their shifts at 6 uA.
 
 6 Error budget
 ==============
@@ -284,7 +331,9 @@ with the kicks while ``vin`` moves is not in the static block figures
 
 The offset row takes the worst of 30 fixed seeds after trim, each seed's
 code chosen at 1.2 V and 27 C and then held (``offset`` bench,
-doc/offset_bench.rst). The figures are in section 5. The trim LSB is
+doc/offset_bench.rst). The figures are in section 5, and
+``doc/plots/offset_histogram.png`` shows the 30 seeds at each corner before
+and after trim. The untrimmed sigma is 5.30 mV at typ. The trim LSB is
 0.41 mV at typ (smallest over 0.72 to 0.98 V), and the drawn amplifier's
 balance code is -3.
 
@@ -303,8 +352,9 @@ of the sink's current noise over one bit and 0.41 mV of shot noise at
 The loop's rows are the power-up and the 20 to 120 uA mean step (overshoot
 and the node's mean after 3 us), and the 10 % mean step at 10 and 150 uA
 (``stability``), which shows the loop's phase margin as overshoot and its
-crossover as the 10 to 90 % rise. The figures are in section 5. The
-common-level meter and ``haadex.loop`` refuse a record that is still
+crossover as the 10 to 90 % rise. The figures are in section 5, and
+``doc/plots/loop_step.png`` shows the sink following the 20 to 120 uA
+step at typ and slow. The common-level meter and ``haadex.loop`` refuse a record that is still
 moving at its end.
 
 9 Power
@@ -335,7 +385,7 @@ doc/layout.rst).
    * - ``sampler``
      - 478.4 um2 (35.9 x 13.3 um)
      - 0 errors, match
-     - hold_step_error 0.81 to 0.89 mV (limit 2 mV), met
+     - hold_step_error 1.00 to 1.08 mV (limit 2 mV), met
    * - ``sense_amp`` with both trim banks
      - 1975.8 um2 (47.8 x 41.3 um)
      - 0 errors, match
@@ -351,12 +401,12 @@ Two amplifiers side by side and the sampler above them fit in 95.6 x
 ``model/rx_model.sv`` is a real-number SystemVerilog model of ``rx`` with
 the same pins (doc/model.rst). Its parameters come from block benches that
 the ``model`` bench runs at typ on the same netlists as the transistors:
-C_vin 585.6 fF, hold gain 0.998, the in-circuit thresholds -4.35 and
+C_vin 611 fF, hold gain 0.998, the in-circuit thresholds -4.35 and
 -4.51 mV and kicks of the two amplifiers, the LSB at three input levels,
 the loop's gain, zero and lag, and the noise. With the transistors' trim
-shift and its noise term off, the model's bisected sensitivity is 7.09 uA
-against the transistors' 8.6 uA, 17.8 % low, within the 20 % of the
-specification's goal. Over 1e5 bits a point, with the 4 mV offset and the
+shift and its noise term off, the model's bisected sensitivity is 7.31 uA
+against the transistors' 9.0 uA in the CI run of commit 3981e29, 18.75 %
+low, within the 20 % of the specification's goal. Over 1e5 bits a point, with the 4 mV offset and the
 noise term on, the model makes no error at 4.5 uA and above
 (``make model-ber``, doc/plots/model_ber.png).
 
@@ -411,16 +461,16 @@ reason, and where three attempts have been recorded they are in
    * - Row
      - Figure and reason
    * - errors_6u
-     - ERR6 errors at 6 uA (bisected sensitivity SENS uA). The 16.2 mV trim
+     - 94 errors at 6 uA (bisected sensitivity 9.0 uA). The 16.2 mV trim
        shift (4 mV plus seven sigma of the noise estimate) takes most of
        the 19.6 mV step on the 611 fF node, and the sink's current noise
        is 1.44 of the 1.72 mV rms. Three attempts (errors_attempt_1 to 3).
    * - errors_8u
-     - ERR8 errors at 8 uA. The errors fall at the second and third bit of a
+     - 13 to 33 errors at 8 uA. The errors fall at the second and third bit of a
        run on the amplifier whose shift is adverse, where about 6 mV of
        in-circuit threshold is not in the balance code. Three attempts.
    * - offset
-     - OFFSET mV worst of 30 seeds at slow. The held code overshoots at
+     - 8.01 mV worst of 30 seeds at slow. The held code overshoots at
        0.98 V, where the trim weight is about 1.16 times its weight at
        0.85 V, where the code is chosen. Three attempts (offset_attempt_1
        to 3).
@@ -428,12 +478,12 @@ reason, and where three attempts have been recorded they are in
      - project rows on the kick of the sense amplifiers on the hold
        nodes; seven recorded attempts (doc/attempts/dr1_attempt_1 to 7).
    * - rise_ratio (goal)
-     - RISE: the V-to-I resistor (rsil) spreads 2.2 times over the corners.
+     - 4.23: the V-to-I resistor (rsil) spreads 2.2 times over the corners.
    * - decision_time (sense_amp)
      - 0.78 to 1.51 ns against 0.4 ns for 1 mV held; the drawn inner nodes
        carry 12.5 fF of wiring.
    * - ci_time
-     - CITIME CPU s against 12,000, three attempts (ci_time_attempt_2 and 3,
+     - 25,016 CPU s against 12,000, three attempts (ci_time_attempt_2 and 3,
        loop_ci_time).
 
 The worst-seed run of the whole receiver is not built.

@@ -78,9 +78,9 @@ and the datasheet (`doc/datasheet.rst`) has every row.
 |----------------------|----------|----------|----------|-----------|----------|---------|
 | errors_6u            | 0 bits   | 94       |          |           |          | pending |
 | sensitivity (stretch)| 6 uA     | 9.0 uA   |          |           |          | printed |
-| errors_8u            | 0 bits   | 19 / 13  | 13 / 13  | (a)       | 25 / 25  | pending |
-| node_mean            | 60 mV    | 6.5 / 7.8 | 2.3 / 0.1 | (a)     | 8.8 / 8.6 | met     |
-| last_step            | 0.8      | 1.01 / 0.93 | 0.93 / 0.84 | (a) | 1.08 / 1.00 | met  |
+| errors_8u            | 0 bits   | 19 / 13  | 13 / 13  | 28 / 33 (a) | 25 / 25  | pending |
+| node_mean            | 60 mV    | 6.5 / 7.8 | 2.3 / 0.1 | 5.0 / 7.0 (a) | 8.8 / 8.6 | met     |
+| last_step            | 0.8      | 1.01 / 0.93 | 0.93 / 0.84 | 1.02 / 0.96 (a) | 1.08 / 1.00 | met  |
 | power                | 1000 uW  | 379 uW   |          |           |          | met     |
 | offset, worst of 30  | 4 mV     | 3.24     | 8.01     | 5.27      | 2.93     | pending |
 | powerup_overshoot    | 25 %     | 0.74     | 0.13     | 1.27      | 1.54     | met     |
@@ -110,8 +110,9 @@ The project's own rows cover the review findings.
 
 (a) In that run the noise deck's operating point at slow_cold fell back to
 a transient one, so the three error runs there stopped. The deck now holds
-the loop for its operating point, and the slow_cold error runs of the next
-commit are in `doc/attempts/errors_attempt_3.rst`. (b) The flow's own
+the loop for its operating point, and these figures come from `signoff sim
+signoff/rx.toml errors --corner slow_cold --at imean=10u,150u --at
+iswing=8u` on commit 3198774. (b) The flow's own
 Liberty corners with a 5 % derate (setup at slow, hold at fast).
 
 The noise estimate (`noise` bench, `doc/noise_estimate.rst`) is 1.72 mV rms
