@@ -92,3 +92,30 @@ have (notes: Tail current follows the input level, Unequal wiring on the sense a
 `make powerup-sweep` runs the ``powerup`` deck at 10, 80 and 150 uA with
 10 ns and 1 us supply ramps. Its records and results are in
 doc/powerup_sweep.rst.
+
+2.4 Crossings
+-------------
+
+`make crossings` runs the noise, offset and error benches at the three
+crossings. The runs of commits 86cac75 and dfa71d4 and their results are in
+doc/crossings.rst. The error bench fails at every crossing, and the held
+trim code misses 4 mV at the two hot ones.
+
+2.5 Error budget
+----------------
+
+`make budget` runs the error budget at the four corners. The run of commit
+dfa71d4 is in doc/error_budget.rst. The margin at 6 uA is negative at
+every corner (-0.58 to -2.07 mV), and at 8 uA it is 4.5 to 6.0 mV.
+
+2.6 Model bit errors
+--------------------
+
+`make model-ber` runs the model bench at typ and then the model over 1e5
+bits a point against swing. Its run and results are in doc/model.rst, and
+the plot is doc/plots/model_ber.png.
+
+2.7 Worst seed
+--------------
+
+The worst-seed run of the whole receiver is not built (signoff/pending).
