@@ -10,7 +10,6 @@ of the .noise estimate, not a transient figure.
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -102,14 +101,7 @@ def parse(text):
 
 def block_figures(folder):
     """The model's block benches at this corner, as budget inputs."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        shift_job = pool.submit(bench.offset_shift, folder)
-        ctrl, loop = pool.submit(model.loop_run, folder / "loop").result()
-        core = pool.submit(model.core_run, folder / "core", ctrl).result()
-        jobs = {amplifier: pool.submit(model.threshold_run, folder / f"threshold{amplifier}", amplifier,
-                                       core.hold_gain) for amplifier in (1, 2)}
-        shift = shift_job.result()
-        thresholds = {amplifier: job.result() for amplifier, job in jobs.items()}
+    shift, loop, core, thresholds = model.block_runs(folder)
     values = {"c_vin_ff": core.c_vin * 1e15, "hold_gain": core.hold_gain, "droop_ua": loop.droop_a * 1e6,
               "balance_code": shift.balance, "lsb_085_mv": shift.lsb_levels[0.85],
               "noise_shift_mv": shift.noise_mv}

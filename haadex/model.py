@@ -498,6 +498,19 @@ def threshold_run(folder, amplifier, hold_gain):
     return threshold_figures(spice.run(folder, THRESHOLD_TITLE, body), hold_gain)
 
 
+def block_runs(folder):
+    """The block benches at this corner, two at a time: (shift, loop, core, thresholds)."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        shift_job = pool.submit(bench.offset_shift, folder)
+        ctrl, loop = pool.submit(loop_run, folder / "loop").result()
+        core = pool.submit(core_run, folder / "core", ctrl).result()
+        threshold_jobs = {amplifier: pool.submit(threshold_run, folder / f"threshold{amplifier}", amplifier,
+                                                 core.hold_gain) for amplifier in (1, 2)}
+        shift = shift_job.result()
+        thresholds = {amplifier: job.result() for amplifier, job in threshold_jobs.items()}
+    return shift, loop, core, thresholds
+
+
 def main_bench():
     folder = bench.run_folder()
     sources = netlist_sources(os.environ["SIGNOFF_NETLIST"])
@@ -505,16 +518,7 @@ def main_bench():
     loop_cells = source_text(sources, ["dc_loop", "bias", "phase_gen"])
     amp_cells = source_text(sources, ["sense_amp", "sr_latch", "bias"])
 
-    # block benches, two at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        shift_job = pool.submit(bench.offset_shift, folder)
-        loop_job = pool.submit(loop_run, folder / "loop")
-        ctrl, loop = loop_job.result()
-        core = pool.submit(core_run, folder / "core", ctrl).result()
-        threshold_jobs = {amplifier: pool.submit(threshold_run, folder / f"threshold{amplifier}", amplifier,
-                                                 core.hold_gain) for amplifier in (1, 2)}
-        shift = shift_job.result()
-        thresholds = {amplifier: job.result() for amplifier, job in threshold_jobs.items()}
+    shift, loop, core, thresholds = block_runs(folder)
     lsbs = {level: value * 1e-3 for level, value in shift.lsb_levels.items()}
     sigma = shift.noise_mv / noise.SIGMAS * 1e-3
 
