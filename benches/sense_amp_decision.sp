@@ -7,6 +7,11 @@ Haadex sense amplifier decision: time to decide a 1 mV held difference
 * the same hold nodes, as in rx_core, and an SR latch loads the outputs.
 * The decision is the time from lat1 crossing half supply to the outputs
 * parting by half supply. Both trim codes stay at mid-scale.
+*
+* The hold pedestals differ by 0.6 to 2.5 mV with the input level, so a 1 mV
+* input step is not 1 mV held. At each level two runs (no step and a 1 mV
+* step) give the held difference and its gain, and the decision runs step the
+* input so that v1 - v2 is +1 mV and -1 mV just before lat1 rises.
 
 .include circuit/sampler.sp
 .include circuit/sense_amp.sp
@@ -50,23 +55,46 @@ xsb  v2 v1 0 bias 0 0 0 0 0 hi 0 0 0 0 0 hi o2p o2n vdd 0 sense_amp
 xsr  outp outn d db vdd 0 sr_latch
 
 .control
-save lat outp outn
+save lat outp outn v1 v2
 set worst = 0
 set wrong = 0
 foreach lv 0.72 0.98
+
+  * held difference without a step and with a 1 mV step
+  alterparam level = $lv
+  alterparam diff = 0
+  reset
+  tran 2p 1n
+  meas tran base1 find v(v1) at=0.94n
+  meas tran base2 find v(v2) at=0.94n
+  let held0 = base1 - base2
+  set held0 = "$&held0"
+  alterparam diff = 1m
+  reset
+  tran 2p 1n
+  meas tran step1 find v(v1) at=0.94n
+  meas tran step2 find v(v2) at=0.94n
+  let gain = (step1 - step2 - $held0) / 1m
+  set gain = "$&gain"
+  let held0_mv = $held0 * 1e3
+  echo "level $lv: held difference $&held0_mv mV without a step, gain $gain"
+
+  * Vectors belong to the plot of their run, so the values carry over as variables.
   foreach sg 1 -1
-    alterparam level = $lv
-    let d = $sg * 1m
+    let d = ($sg * 1m - $held0) / $gain
     alterparam diff = $&d
     reset
     tran 2p 5n
+    meas tran held1 find v(v1) at=0.94n
+    meas tran held2 find v(v2) at=0.94n
+    let held_mv = (held1 - held2) * 1e3
     let half = v(vdd)[0]/2
     meas tran tlat when v(lat)=$&half rise=1 td=0.9n
     let apart = abs(v(outp) - v(outn))
     meas tran tdec when apart=$&half rise=1 td=0.9n
     meas tran final find v(outp) at=4.9n
     let t = (tdec - tlat)*1e9
-    echo "level $lv, input $sg mV: decision in $&t ns"
+    echo "level $lv, held $&held_mv mV: decision in $&t ns"
     if t > $worst
       set worst = "$&t"
     end

@@ -15,10 +15,13 @@ xm1  xp  inp  tail vss sg13_lv_nmos w=4u l=0.4u ng=2       $ 1.6 um2, hold node 
 xm2  xn  inn  tail vss sg13_lv_nmos w=4u l=0.4u ng=2       $ matched to xm1
 
 * tail: clock switch over the bias device
-* 64 units end the decision before phi2_b starts to fall even when lat
-* comes 200 ps late at typ. 48 units left a 1.6 mV threshold shift on vin.
+* 640 uA ends the decision before phi2_b starts to fall even when lat
+* comes 200 ps late at typ. 480 uA left a 1.6 mV threshold shift on vin.
 xm0  tail lat  foot vss sg13_lv_nmos w=12u l=0.13u ng=4    $ switch, 40 mV at 640 uA
-xmb  foot bias vss  vss sg13_lv_nmos w=2u l=0.5u m=64      $ 64 bias units, 640 uA
+* The bias device is 12 fingers of 8 um, which carry 600 to 660 uA over the
+* corners from the 2 um reference (64 fingers of 2 um carried 570 to 640 uA).
+* Each drawn finger is a device of its own in the extracted netlist.
+xmb  foot bias vss  vss sg13_lv_nmos w=8u l=0.5u m=12      $ 12 fingers, 96 um wide, 630 uA at typ
 
 * latch pairs
 * They add 2.7 mV of offset sigma against 4.9 mV from the input pair, so

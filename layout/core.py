@@ -21,7 +21,7 @@ SENSE_AMP = {
     "latch_n":    (2.5, 0.25, 2),
     "latch_p":    (2.0, 0.2,  2),
     "switch":     (12.0, 0.13, 4),
-    "bias":       (2.0, 0.5,  64),   # unit w, l, units
+    "bias":       (8.0, 0.5,  12),   # finger w, l, fingers
     "reset_out":  (1.0, 0.13, 1),
     "reset_int":  (2.0, 0.13, 1),
     "reset_tail": (2.0, 0.13, 2),
@@ -552,9 +552,9 @@ def sense_amp(ly):
         c.via(sign * x_lat, y_lat, 4, 4)
         c.wire("m4", [(sign * x_lat, y_lat_low), (sign * x_lat, y_lat)])
 
-    # ---- bias device, four rows under the switch ----------------------------
+    # ---- bias device, one row under the switch ------------------------------
     bw, bl, units = SENSE_AMP["bias"]
-    rows_n = 4
+    rows_n = 1
     bias = Mos(ly, "nmos", bw * units / rows_n, bl, units // rows_n, gate="d")
     y_bias = y_b - 2.15
     y_row = y_bias - 0.6 - 0.88 - bw
