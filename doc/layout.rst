@@ -44,7 +44,7 @@ runs over the n-well.
 =================
 
 The transistors form six rows about a vertical mirror axis, from the bottom:
-the bias device in four rows of 16 units, the tail switch, the input pair,
+the bias device in one row of 12 fingers of 8 um, the tail switch, the input pair,
 the NMOS latch pair, the PMOS latch pair and the reset devices. The input
 pair and both latch pairs are split into two fingers a side and placed as
 ABBA with a dummy at each end. Input-pair dummies are tied to the tail, NMOS
@@ -109,7 +109,11 @@ name. The labels are listed below.
 The checks below come from ``signoff run signoff/sampler.toml`` and
 ``signoff run signoff/sense_amp.toml`` on the script as committed. The
 sense amplifier is drawn at the sizes of commit 79632ba of its schematics,
-without their five wire-load lines, which a drawn cell loses.
+without their five wire-load lines, which a drawn cell loses, and with the
+bias device of commit a095880 (12 fingers of 8 um in place of 64 of 2 um, so
+that each extracted amplifier has 52 MOS devices rather than 104). The
+sense amplifier's figures are from ``signoff run signoff/sense_amp.toml``
+and ``signoff extract`` on that commit.
 
 .. list-table::
    :header-rows: 1
@@ -126,10 +130,10 @@ without their five wire-load lines, which a drawn cell loses.
      - match
    * - Area
      - 478.4 um2 (35.9 x 13.3 um)
-     - 1975.8 um2 (47.8 x 41.3 um)
+     - 1910.6 um2 (47.8 x 40.0 um)
    * - Extracted wiring
      - 31.1 fF
-     - 132.5 fF
+     - 108.8 fF
    * - Planted fault
      - none
      - latch_gates_uncrossed, caught by LVS
@@ -153,19 +157,19 @@ over all of its coupling capacitors, is listed below, from
      - 1.8 %
      - 0.20 fF
    * - xp, xn
-     - 12.54 fF
-     - 12.33 fF
-     - 1.7 %
+     - 12.79 fF
+     - 12.57 fF
+     - 1.6 %
      - 0.89 fF
    * - outp, outn
      - 5.60 fF
-     - 5.70 fF
+     - 5.69 fF
      - 1.6 %
      - 1.97 fF
    * - inp, inn
      - 2.43 fF
-     - 2.33 fF
-     - 4.4 %
+     - 2.32 fF
+     - 4.3 %
      - 0.71 fF
 
 The rows of the two configurations are given below. The hold step error is
