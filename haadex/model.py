@@ -207,7 +207,7 @@ def hold_edges(record, pattern):
         held = common_level.rising_edge(record, phase, pat.end_time(index) - common_level.EDGE_SEARCH / 2,
                                         rail / 2)
         fired = common_level.rising_edge(record, lat, held, rail / 2)
-        edges[index] = (held, fired, (held + fired) / 2)
+        edges[index] = (held, fired, common_level.sample_time(record, index, rail))
     return edges, rail
 
 

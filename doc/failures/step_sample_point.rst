@@ -34,3 +34,14 @@ before its kick. From the same record the receiver's capacitance on vin is
 `signoff sim signoff/rx.toml errors --corner typ --at imean=10u --at
 iswing=8u` with the servo lead (doc/failures/error_start_new_loop.rst),
 read again with `haadex.common_level` before and after the change.
+
+5 The model's core figures
+--------------------------
+
+The model's core bench (`haadex.model.hold_edges`) still read the hold
+nodes midway between the hold edge and lat, and gave a pedestal at vset of
++7.36 mV in the CI run of commit f30ed96. It now reads them at the same
+point as the meter. `signoff sim signoff/rx.toml model --corner typ` on
+commit 73cafb6 with the change gave a pedestal of -5.31 mV and a hold-step
+gain of 0.9985 (0.9977 before), and the model's bisected sensitivity stayed
+at 7.31 uA, since both hold nodes carry the same pedestal.
