@@ -36,10 +36,16 @@ The terms are the following.
    * - Sink current
      - the loop's own operating point at 150 uA, with the control node and
        vin then held
-     - current density weighted by a 2 ns integration on 540 fF
+     - current density weighted by a 2 ns integration on 600 fF
    * - Photocurrent shot noise
      - 150 uA
-     - sqrt(q I T) / C over one 2 ns bit on 540 fF
+     - sqrt(q I T) / C over one 2 ns bit on 600 fF
+
+The 600 fF on vin is the photodiode's 420 fF and the receiver's own, which
+was 191 fF in the model's core bench and 192 to 214 fF in the 8 uA error
+records of the CI run of commit f30ed96. The smallest of them is taken, so
+the sink and shot terms read high rather than low. The first cut's 540 fF
+read them about 12 % high on the drawn core.
 
 Noise below 1 MHz is left out, because the DC loop and the held trim code
 follow it. The bench also drives a 10 kohm rsil resistor into 1 pF and

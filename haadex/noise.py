@@ -20,7 +20,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 
 T_BIT       = 2e-9
-C_VIN       = 540e-15       # photodiode 420 fF and the receiver's own 120 fF
+C_VIN       = 600e-15       # photodiode 420 fF and at least 180 fF of the receiver
 SHOT_MEAN   = 150e-6        # highest mean photocurrent
 RSIL_CAP    = 1e-12         # load of the rsil test resistor in the deck
 SIGMAS      = 7             # about 1e-12 bit-error rate

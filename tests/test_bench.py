@@ -38,6 +38,6 @@ def test_first_trials_straddle_the_estimate():
 
 
 def test_step_per_microamp():
-    # 2 ns of 1 uA on 540 fF
-    assert bench.STEP_MV_PER_UA == pytest.approx(3.7037, rel=1e-4)
+    # 2 ns of 1 uA on 600 fF
+    assert bench.STEP_MV_PER_UA == pytest.approx(3.3333, rel=1e-4)
     assert math.isfinite(bench.STEP_MV_PER_UA)
