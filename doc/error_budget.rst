@@ -43,9 +43,10 @@ The terms are defined below.
 =========
 
 ``make budget`` (``signoff sim runs/outside_ci.toml budget --corner
-typ,slow,slow_cold,fast``) on commit dfa71d4 printed the figures below, on
-the drawn and extracted sampler and sense amplifiers. The four runs took
-2919 s of run time in all (``python3 -m haadex.cputime``).
+typ,slow,slow_cold,fast``, run with ``-j 2``) on commit d69313b printed the
+figures below, on the drawn and extracted sampler and sense amplifiers
+(12-finger tail) and with the noise estimate on 600 fF. The four runs took
+1399 s of run time in all (``python3 -m haadex.cputime``).
 
 .. list-table:: Terms at 6 uA of swing, mV
    :header-rows: 1
@@ -58,10 +59,10 @@ the drawn and extracted sampler and sense amplifiers. The four runs took
      - fast
 
    * - Step
-     - 20.45
-     - 20.23
-     - 20.42
-     - 20.43
+     - 19.61
+     - 19.39
+     - 19.56
+     - 19.64
 
    * - Trimmed offset
      - 4.00
@@ -70,40 +71,40 @@ the drawn and extracted sampler and sense amplifiers. The four runs took
      - 4.00
 
    * - In-circuit threshold
-     - 3.06
-     - 3.07
-     - 5.36
+     - 3.39
+     - 3.11
+     - 5.35
      - 3.12
 
    * - Kick
-     - 1.27
      - 1.31
-     - 1.52
+     - 1.31
+     - 1.53
      - 1.38
 
    * - Charge injection
-     - 0.05
-     - 0.11
-     - 0.04
-     - 0.06
+     - 0.03
+     - 0.08
+     - 0.01
+     - 0.07
 
    * - Loop droop over a run
-     - 0.62
-     - 0.15
-     - 0.66
-     - 1.27
+     - 0.50
+     - 0.07
+     - 0.51
+     - 1.11
 
    * - Noise, 7 sigma (.noise estimate)
-     - 12.02
-     - 12.84
-     - 10.92
-     - 12.29
+     - 11.08
+     - 12.06
+     - 10.10
+     - 11.24
 
    * - Margin
-     - -0.58
-     - -1.25
-     - -2.07
-     - -1.68
+     - -0.69
+     - -1.23
+     - -1.92
+     - -1.29
 
 
 .. list-table:: Terms at 8 uA of swing, mV
@@ -117,10 +118,10 @@ the drawn and extracted sampler and sense amplifiers. The four runs took
      - fast
 
    * - Step
-     - 27.26
-     - 26.97
-     - 27.22
-     - 27.25
+     - 26.15
+     - 25.86
+     - 26.09
+     - 26.18
 
    * - Trimmed offset
      - 4.00
@@ -129,50 +130,52 @@ the drawn and extracted sampler and sense amplifiers. The four runs took
      - 4.00
 
    * - In-circuit threshold
-     - 3.06
-     - 3.07
-     - 5.36
+     - 3.39
+     - 3.11
+     - 5.35
      - 3.12
 
    * - Kick
-     - 1.27
      - 1.31
-     - 1.52
+     - 1.31
+     - 1.53
      - 1.38
 
    * - Charge injection
-     - 0.06
-     - 0.15
-     - 0.05
-     - 0.08
+     - 0.04
+     - 0.11
+     - 0.01
+     - 0.10
 
    * - Loop droop over a run
-     - 0.83
-     - 0.20
-     - 0.88
-     - 1.69
+     - 0.66
+     - 0.09
+     - 0.68
+     - 1.48
 
    * - Noise, 7 sigma (.noise estimate)
-     - 12.02
-     - 12.84
-     - 10.92
-     - 12.29
+     - 11.08
+     - 12.06
+     - 10.10
+     - 11.24
 
    * - Margin
-     - 6.01
-     - 5.40
-     - 4.50
-     - 4.70
+     - 5.67
+     - 5.19
+     - 4.43
+     - 4.86
 
 3 Reading
 =========
 
-At 6 uA the budget has no margin at any corner, and the noise estimate is
-the largest term. At 8 uA it leaves 4.5 to 6.0 mV, but the transistors'
-error runs still make 6 to 19 errors at 8 uA (doc/attempts/errors_attempt_3.rst).
+At 6 uA the budget has no margin at any corner (-0.69 to -1.92 mV), and
+the noise estimate is the largest term. At 8 uA it leaves 4.4 to 5.7 mV,
+but the transistors' error runs still make 6 and 13 errors at 8 uA at typ
+(``signoff sim signoff/rx.toml errors --corner typ --at imean=10u,150u --at
+iswing=8u`` on commit d69313b).
 Those errors fall at the second and third bit of a run on the amplifier
 whose shift is adverse. The threshold that fails them moves with the kicks
 on the hold nodes while ``vin`` moves, and the core and threshold decks
 measure it with ``vin`` still or on a single step, so the budget does not
-hold it. The in-circuit threshold at slow_cold (5.36 mV, amplifier 2 at
+hold it. The in-circuit threshold at slow_cold (5.35 mV, amplifier 2 at
 -6.68 mV) is the largest of the static terms.
