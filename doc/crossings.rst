@@ -103,3 +103,44 @@ as it does at slow (8.01 mV, seed 23). The worst seed fails at 0.98 V,
 where the trim weight is about 1.16 times its weight at 0.85 V, so the held
 correction of a large untrimmed offset overshoots (the offset row's
 attempts in doc/attempts/offset_attempt_1.rst to offset_attempt_3.rst).
+
+Rerun on the 12-finger tail
+===========================
+
+The noise, offset and error benches ran again at the three crossings on
+commit d69313b, with the sense amplifier's tail drawn as 12 fingers of
+8 um and the noise estimate on 600 fF, as the make target `crossings` does
+but with ``-j 2`` and a folder for each corner and bench::
+
+    signoff sim runs/outside_ci.toml BENCH --corner CROSSING -j 2 --out build/signoff/crossing_BENCH_CROSSING
+
+The output is build/runs/crossings.txt. Every error record was accepted.
+
+==============  ===========  =====  ==========  ===========  ============  ==========
+Crossing        Noise shift  Shift  Errors      Errors       node_mean     last_step
+                (mV)         (LSB)  at 10 uA    at 150 uA    (mV)          ratio
+==============  ===========  =====  ==========  ===========  ============  ==========
+fast_hot_low    13.56        39     50          63           14.6 / 11.4   0.85 / 0.81
+slow_bcs        12.69        39     19          19           3.1 / 0.3     0.97 / 0.93
+fast_wcs        10.38        37     4           0            6.4 / 6.3     1.13 / 0.85
+==============  ===========  =====  ==========  ===========  ============  ==========
+
+The worst trimmed offsets of the offset bench at the crossings are below
+(seeds 1 to 60 at each crossing, since the corner option moves the second
+seed set's row there too).
+
+==============  ================  ================  ==================
+Crossing        Seeds 1 to 30     Seeds 1 to 60     Untrimmed sigma,
+                (mV)              (mV)              seeds 1 to 60 (mV)
+==============  ================  ================  ==================
+fast_hot_low    5.90 (seed 2)     7.23 (seed 38)    6.12
+slow_bcs        5.12 (seed 2)     6.52 (seed 38)    5.79
+fast_wcs        2.77 (seed 21)    2.77 (seed 21)    6.07
+==============  ================  ================  ==================
+
+Against the first table, the errors at fast_hot_low rose from 43 to 50 and
+63, while slow_bcs and fast_wcs fell. fast_hot_low also has the largest
+noise shift, because the sense amplifier's own noise there is 1.08 mV rms.
+The held code still misses 4 mV at the two hot crossings, with seed 2 now
+the worst of the first 30 seeds. The new tail draws a different mismatch
+from each seed, so the worst seed moved.
