@@ -97,16 +97,16 @@ doc/powerup_sweep.rst.
 -------------
 
 `make crossings` runs the noise, offset and error benches at the three
-crossings. The runs of commits 86cac75 and dfa71d4 and their results are in
-doc/crossings.rst. The error bench fails at every crossing, and the held
+crossings. The runs of commits 86cac75, dfa71d4 and d69313b and their
+results are in doc/crossings.rst. The error bench fails at every crossing, and the held
 trim code misses 4 mV at the two hot ones.
 
 2.5 Error budget
 ----------------
 
 `make budget` runs the error budget at the four corners. The run of commit
-dfa71d4 is in doc/error_budget.rst. The margin at 6 uA is negative at
-every corner (-0.58 to -2.07 mV), and at 8 uA it is 4.5 to 6.0 mV.
+d69313b is in doc/error_budget.rst. The margin at 6 uA is negative at
+every corner (-0.69 to -1.92 mV), and at 8 uA it is 4.4 to 5.7 mV.
 
 2.6 Model bit errors
 --------------------
