@@ -10,9 +10,9 @@
 * resistor is a switched capacitor on the loop clock, so the OTA's gm
 * times the loop filter's SC resistor is a ratio of capacitors at every
 * corner. The V-to-I resistor is rppd, which spreads 1.26 times over the
-* corners where rsil would spread 2.18 times, so what remains of the
-* crossover's spread is that resistor, the body effect of the V-to-I
-* input and the photodiode's capacitance.
+* corners where rsil would spread 2.18 times. What remains of the
+* crossover's spread is that resistor, the follower and mirror (0.76 of
+* 3/R at ss, 0.88 at ff) and the photodiode's capacitance.
 *
 * Slew boost. Beyond the OTA's range a clamp on vin takes the mismatch
 * between light and sink. A replica of the clamp at vin = vset gives the
