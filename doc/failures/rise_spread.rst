@@ -23,8 +23,8 @@ fast (bcs, -40 C) with its +3100 ppm/K. The ``sink_ac`` deck read G at
 10 uA as 1.070, 0.682, 1.075 and 1.639 mS at typ, slow, slow_cold and
 fast. The slew boost's time constant, 8 Cz / G, follows G in the same
 way, so the 150 uA steps (boost-dominated) and the 10 uA steps spread
-alike. The follower and the mirror deliver 0.76 of 3/R at ss against
-0.88 at ff, which adds 14 % to the spread.
+alike. The follower and the mirror deliver 0.75 of 3/R at ss against
+0.87 at ff, which adds 16 % to the spread.
 
 3 Fix
 -----
