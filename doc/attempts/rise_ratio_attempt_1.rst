@@ -125,8 +125,8 @@ The noise estimate at typ (`signoff sim signoff/rx.toml noise --corner
 typ -j 1 --out build/signoff/a3_noise_typ`, commit e223df4) reads the
 sink's share over one bit as 1.545 mV of 1.805 mV rms and noise_shift as
 12.64 mV, against 1.44 of 1.72 mV and 12.0 mV with rsil (whole CI run of
-commit 3981e29). This is the cost of the change at typ. At fast, G and
-with it the sink's noise are lower than before.
+commit 3981e29). This is the cost of the change at typ. At fast, G is
+7 % lower than before.
 
 5 Loop benches
 --------------
