@@ -59,8 +59,9 @@ in the README's results table, which names the run that made them.
        OTA has a constant-gm bias.
      - ``stability`` bench prints the overshoot and the sink's 10 to 90 %
        rise time at 10 and 150 uA; goal ``rise_ratio`` at most 3.
-       3.29 after the constant-gm references, from 8.83 (pending; the
-       V-to-I resistor is rsil, note: Loop crossover spread over corners).
+       2.10 with the V-to-I resistor in rppd, from 4.23 with rsil (whole
+       CI run of commit 3981e29) and 8.83 in the first cut (note: Loop
+       crossover spread over corners).
    * - DR-4
      - Error benches that start from the DC point push vin eight steps off
        centre and bias the node mean.
@@ -269,7 +270,10 @@ in the README's results table, which names the run that made them.
      - The loop's crossover spreads about 4 times over corners with a
        fixed zero.
      - serious
-     - Gain references that track the SC resistor.
+     - The OTA's gm tracks the SC resistor through a constant-gm
+       reference on the loop clock, and the V-to-I resistor is rppd, which
+       spreads 1.26 times over the corners against rsil's 2.18
+       (doc/attempts/rise_ratio_attempt_1.rst).
      - Rows ``loop_overshoot`` and the goal ``rise_ratio`` at every
        corner.
    * - DR-25
