@@ -60,31 +60,37 @@ carries.
 `make offset-seeds` runs the offset bench with 60 seeds at slow and
 slow_cold. Seeds 1 to 30 are the CI set, and 31 to 60 the second set. On
 revision 56b5fda (revised sense amplifier, drawn and extracted) the worst
-held-code offsets were as follows.
+held-code offsets were 8.01 mV at slow (12 samples over 4 mV) and 5.27 mV
+at slow_cold (3 over), both seed 23. With the tail drawn as 12 fingers of
+8 um (the offset bench as in the target, with ``-j 2``, on commit d69313b,
+output in build/runs/offset_seeds.txt) they are as follows.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Worst of 60
+     - Worst of seeds 1 to 30
      - Samples over 4 mV
      - Untrimmed sigma
      - LSB at 0.72 / 0.98 V
    * - slow
-     - 8.01 mV (seed 23)
-     - 12
-     - 5.05 mV
-     - 0.46 to 0.52 / 0.61 to 0.73 mV
+     - 5.82 mV (seed 38)
+     - 5.12 mV (seed 2)
+     - 8
+     - 5.76 mV
+     - 0.45 to 0.50 / 0.59 to 0.70 mV
    * - slow_cold
-     - 5.27 mV (seed 23)
-     - 3
-     - 5.05 mV
-     - 0.34 to 0.38 / 0.48 to 0.57 mV
+     - 3.79 mV (seed 47)
+     - 3.40 mV (seed 7)
+     - 0
+     - 5.76 mV
+     - 0.33 to 0.38 / 0.47 to 0.57 mV
 
-Both miss the specification's 4 mV. The failing samples fail at 0.98 V,
-where the trim weight is about 1.5 times the weight at 0.72 V, and the
-extracted internal nodes carry 12.5 fF of wiring that the schematic did not
-have (notes: Tail current follows the input level, Unequal wiring on the sense amplifier's internal nodes).
+slow still misses the specification's 4 mV. The failing samples fail at
+0.98 V, where the trim weight is about 1.4 times the weight at 0.72 V.
+The new tail draws a different mismatch from each seed, so the seeds that
+fail are not the ones that failed before.
 
 2.3 Power-up sweep
 ------------------
