@@ -13,7 +13,8 @@ SWEEP_RAMPS   ?= 10n 1u
 SWEEP_LIGHTS  ?= 10u 80u 150u
 
 .PHONY: all build test pytest signoff typ-run plot-deps pattern layout lock clean \
-        sensitivity-offset-free offset-seeds crossings logic flow model-ber budget powerup-sweep
+        sensitivity-offset-free offset-seeds crossings logic flow model-ber budget powerup-sweep \
+        worst-seed
 
 all: test
 
@@ -77,6 +78,13 @@ budget: build
 	@mkdir -p $(RECORDS)
 	signoff sim $(OUTSIDE) budget --corner typ,slow,slow_cold,fast --out build/signoff/budget \
 	    | tee $(RECORDS)/budget.txt
+
+# Samples 1 and 2 at the four corners, each trimmed inside its own receiver
+# run: a chosen seed runs only as the last of that many samples.
+worst-seed: build
+	@mkdir -p $(RECORDS)
+	signoff sim $(OUTSIDE) worst_seed --corner typ,slow,slow_cold,fast --samples 2 -j 2 \
+	    --out build/signoff/worst_seed | tee $(RECORDS)/worst_seed.txt
 
 # configuration logic: Icarus bench and reset test, then the stock flow
 logic:

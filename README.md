@@ -148,6 +148,7 @@ Runs too long for CI are make targets on `runs/outside_ci.toml`, recorded in
 | `crossings`                 | noise, offset and error benches at ff 1.08 V 125 C and with passives swapped against transistors |
 | `budget`                    | the error budget at the four corners from the model's block benches (doc/error_budget.rst) |
 | `model-ber`                 | the model bench at typ, then 1e5 bits a point against swing at 10, 80 and 150 uA with the 4 mV offset and the noise term on (doc/model.rst) |
+| `worst-seed`                | the whole receiver at 8 uA and 80 uA at the four corners on samples 1 and 2, each with its trim codes found in its own run (doc/runs.rst) |
 | `logic`, `flow`             | the configuration logic's bench and reset test, and the stock OpenROAD flow on `rx_config` (doc/config_logic.rst) |
 
 ## 4 Tools
