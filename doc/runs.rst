@@ -118,4 +118,88 @@ the plot is doc/plots/model_ber.png.
 2.7 Worst seed
 --------------
 
-The worst-seed run of the whole receiver is not built (signoff/pending).
+`make worst-seed` runs the command bench ``worst_seed`` (`python3 -m
+haadex.worst_seed`) on samples 1 and 2 at typ, slow, slow_cold and fast,
+at 8 uA of swing and 80 uA of mean. Each record is one ngspice run on one
+mismatch draw. The run first moves the receiver to 1.2 V and 27 C at the
+corner's process and holds vin at vset through the error deck's bench
+switch, so both hold nodes take the same level and each sense amplifier
+decides on the sign of its own offset, the sampler's pedestal difference
+included. The signed trim codes of both amplifiers are bisected together in
+seven transients of 32 ns, and a code is high enough when the amplifier's
+decision in the last clock period is a one. The run then returns to the
+corner's supply and temperature and sends the error pattern from its
+160 ns held lead with the codes found and no shift. The supply, the
+photodiode bias, the clock level and the circuit temperature are read back
+in both parts, and a run in which one of them did not move is refused.
+
+The worst offset seed is 23. signoff draws a chosen seed only as the last
+of that many samples, so seed 23 would take 23 receiver runs a corner, and
+samples 1 and 2 stand in for it (signoff/pending).
+
+The run of commit e708ec1 gave the records below. Split counts the trials
+in which an amplifier's last two decisions differed, and the held current
+is what the bench servo left at release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Codes 1 / 2
+     - Split
+     - Errors (halves)
+     - Node mean, last step
+     - Held current
+   * - typ
+     - 1
+     - 7 / -25
+     - 1
+     - 0 (0 / 0)
+     - refused, span 25.9 mV
+     - -0.045 uA
+   * - typ
+     - 2
+     - 3 / -21
+     - 0
+     - 0 (0 / 0)
+     - refused, span 10.7 mV
+     - -0.033 uA
+   * - slow
+     - 1, 2
+     - failed
+     -
+     -
+     -
+     -
+   * - slow_cold
+     - 1, 2
+     - failed
+     -
+     -
+     -
+     -
+   * - fast
+     - 1
+     - 6 / -24
+     - 0
+     - 0 (0 / 0)
+     - refused, span 32.4 mV
+     - -0.014 uA
+   * - fast
+     - 2
+     - 3 / -21
+     - 0
+     - 0 (0 / 0)
+     - refused, span 17.3 mV
+     - -0.010 uA
+
+No record made an error with the codes found in its own run. The
+common-level meter refused every record that ran, because vin's period
+means fell steadily through the counted bits by more than 10 mV (0.846 to
+0.820 V at typ on sample 1), so node mean and last-step ratio are not
+given. The error bench's records at 80 uA of mean are refused in
+the same way (doc/model.rst). At slow and slow_cold the operating point of
+every trim trial at ss, 27 C failed, and the bench refused the transient
+operating point that ngspice took instead (note: Receiver operating point
+at ss and 27 C).
