@@ -203,3 +203,13 @@ the same way (doc/model.rst). At slow and slow_cold the operating point of
 every trim trial at ss, 27 C failed, and the bench refused the transient
 operating point that ngspice took instead (note: Receiver operating point
 at ss and 27 C).
+
+Two further runs at typ on the same commit bear on the refusals. At 10 uA
+of mean (`signoff sim runs/outside_ci.toml worst_seed --corner typ
+--samples 2 -j 2 --at imean=10u`) the codes were the same, no record made
+an error, and the meter refused spans of 28.7 and 12.4 mV, where the error
+bench's CI records at 10 uA are accepted. With a `reset` before the error
+pattern (a change that was not kept) both records at 80 uA were the same
+to the last printed digit, so the trials leave no state in the error run.
+The drift comes with the codes found or with this deck, and its cause is
+not found yet.
