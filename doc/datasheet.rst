@@ -486,4 +486,7 @@ reason, and where three attempts have been recorded they are in
      - 25,016 CPU s against 12,000, three attempts (ci_time_attempt_2 and 3,
        loop_ci_time).
 
-The worst-seed run of the whole receiver is not built.
+The worst-seed run of the whole receiver (``make worst-seed``, doc/runs.rst
+2.7) made no errors at typ and fast with the codes found in its own run, but
+its records are refused by the common-level meter, and at slow and
+slow_cold its trim trials fail their operating point.

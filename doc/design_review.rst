@@ -299,8 +299,11 @@ in the README's results table, which names the run that made them.
      - minor
      - The worst-seed run finds its code within that run; the bisection
        stops at 5 % of its value; the model fault names its gating row.
-     - ``sens`` prints ``resolution_pct``. The worst-seed run is not
-       built yet (signoff/pending). The model's fault
+     - ``sens`` prints ``resolution_pct``. The worst-seed bench
+       (``worst_seed``, ``make worst-seed``) finds both codes within its
+       own receiver run at 1.2 V and 27 C. Its records at typ and fast
+       made no errors, the meter refuses them, and the ss corners fail the
+       trials' operating point (signoff/pending, doc/runs.rst 2.7). The model's fault
        ``half_sc_capacitors`` fails row ``scres_error``, and its record in
        doc/model.rst shows how the model's loop figures moved.
    * - DR-28

@@ -219,3 +219,52 @@ pattern (a change that was not kept) both records at 80 uA were the same
 to the last printed digit, so the trials leave no state in the error run.
 The drift comes with the codes found or with this deck, and its cause is
 not found yet.
+
+On commit 7f54159 (tail drawn as 12 fingers of 8 um, V-to-I resistor in
+rppd) the bench ran again at typ and fast (`signoff sim runs/outside_ci.toml
+worst_seed --corner typ,fast --samples 2 -j 4`, output in
+build/runs/worst_seed_new.txt). The new tail draws a different mismatch
+from each seed, and seed 2 is now the offset row's worst of seeds 1 to 30
+at slow (5.12 mV on commit d69313b, section 2.2), so sample 2 is the worst
+offset seed's draw there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Codes 1 / 2
+     - Errors (halves)
+     - Meter
+     - Held current at release
+   * - typ
+     - 1
+     - -13 / -20
+     - 0 (0 / 0)
+     - refused, span 16.6 mV
+     - 0.029 uA
+   * - typ
+     - 2
+     - 10 / 3
+     - 0 (0 / 0)
+     - refused, span 38.9 mV
+     - -0.048 uA
+   * - fast
+     - 1
+     - -12 / -21
+     - 0 (0 / 0)
+     - refused, span 17.0 mV
+     - 0.016 uA
+   * - fast
+     - 2
+     - 9 / 4
+     - 0 (0 / 0)
+     - refused, span 44.3 mV
+     - -0.021 uA
+
+In these records ctrl stays within 0.05 mV of its start for the whole
+record, as it does in the nominal error runs, and vin moves by about as much
+as the held current left at release charges 611 fF in 500 ns (26 mV for
+0.029 uA). The loop's own correction is slow against the record, so the
+servo's residue at release sets the drift. The nominal error runs leave
+0.012 to 0.030 uA.
