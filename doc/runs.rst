@@ -264,7 +264,7 @@ offset seed's draw there.
 
 In these records ctrl stays within 0.05 mV of its start for the whole
 record, as it does in the nominal error runs, and vin moves by about as much
-as the held current left at release charges 611 fF in 500 ns (26 mV for
+as the held current left at release charges 611 fF in 500 ns (24 mV for
 0.029 uA). The loop's own correction is slow against the record, so the
 servo's residue at release sets the drift. The nominal error runs leave
 0.012 to 0.030 uA.
