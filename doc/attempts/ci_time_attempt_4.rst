@@ -21,9 +21,9 @@ drawn finger as a device of its own (ci_time_attempt_3.rst).
 3 Runs
 ------
 
-A 300 ns stretch of the error deck at typ, run alone with ``ngspice -b`` on
+A 200 ns stretch of the error deck at typ, run with ``ngspice -b`` on
 the netlists of one CI run and one copy with the 64 bias fingers replaced by
-16 of 8 um, took 154.7 and 113.4 CPU s. ``signoff sim signoff/rx.toml
+16 of 8 um, took 154.7 and 113.4 CPU s side by side. ``signoff sim signoff/rx.toml
 errors --corner typ --at imean=10u --at iswing=8u`` on commit a095880 took
 316 s of run time with four to six other runs on the machine.
 
