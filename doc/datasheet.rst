@@ -387,12 +387,12 @@ doc/layout.rst).
      - 0 errors, match
      - hold_step_error 1.00 to 1.08 mV (limit 2 mV), met
    * - ``sense_amp`` with both trim banks
-     - 1975.8 um2 (47.8 x 41.3 um)
+     - 1910.6 um2 (47.8 x 40.0 um)
      - 0 errors, match
-     - decision_time 0.78 to 1.51 ns (limit 0.4 ns), not met
+     - decision_time 0.82 to 1.41 ns (limit 0.4 ns), not met
 
 Two amplifiers side by side and the sampler above them fit in 95.6 x
-54.6 um, within the planned 100 x 60 um. The pictures are
+53.3 um, within the planned 100 x 60 um. The pictures are
 ``doc/plots/sampler_layout.png`` and ``doc/plots/sense_amp_layout.png``.
 
 11 Model
@@ -480,8 +480,10 @@ reason, and where three attempts have been recorded they are in
    * - rise_ratio (goal)
      - 4.23: the V-to-I resistor (rsil) spreads 2.2 times over the corners.
    * - decision_time (sense_amp)
-     - 0.78 to 1.51 ns against 0.4 ns for 1 mV held; the drawn inner nodes
-       carry 12.5 fF of wiring.
+     - 0.82 to 1.41 ns against 0.4 ns for 1 mV held. Regeneration with the
+       trim banks on the inner nodes sets the time, and twice the tail,
+       twice the input pair or a longer pair gained at most 12 %. Three
+       attempts (decision_time_attempt_1 to 3).
    * - ci_time
      - 25,016 CPU s against 12,000, three attempts (ci_time_attempt_2 and 3,
        loop_ci_time).
