@@ -208,10 +208,10 @@ terms at each corner are below, from ``make budget``.
      - fast
 
    * - Step
-     - 20.45
-     - 20.23
-     - 20.42
-     - 20.43
+     - 19.61
+     - 19.39
+     - 19.56
+     - 19.64
 
    * - Trimmed offset
      - 4.00
@@ -220,40 +220,40 @@ terms at each corner are below, from ``make budget``.
      - 4.00
 
    * - In-circuit threshold
-     - 3.06
-     - 3.07
-     - 5.36
+     - 3.39
+     - 3.11
+     - 5.35
      - 3.12
 
    * - Kick
-     - 1.27
      - 1.31
-     - 1.52
+     - 1.31
+     - 1.53
      - 1.38
 
    * - Charge injection
-     - 0.05
-     - 0.11
-     - 0.04
-     - 0.06
+     - 0.03
+     - 0.08
+     - 0.01
+     - 0.07
 
    * - Loop droop over a run
-     - 0.62
-     - 0.15
-     - 0.66
-     - 1.27
+     - 0.50
+     - 0.07
+     - 0.51
+     - 1.11
 
    * - Noise, 7 sigma (.noise estimate)
-     - 12.02
-     - 12.84
-     - 10.92
-     - 12.29
+     - 11.08
+     - 12.06
+     - 10.10
+     - 11.24
 
    * - Margin
-     - -0.58
-     - -1.25
-     - -2.07
-     - -1.68
+     - -0.69
+     - -1.23
+     - -1.92
+     - -1.29
 
 
 .. list-table:: Terms at 8 uA of swing, mV
@@ -267,10 +267,10 @@ terms at each corner are below, from ``make budget``.
      - fast
 
    * - Step
-     - 27.26
-     - 26.97
-     - 27.22
-     - 27.25
+     - 26.15
+     - 25.86
+     - 26.09
+     - 26.18
 
    * - Trimmed offset
      - 4.00
@@ -279,48 +279,46 @@ terms at each corner are below, from ``make budget``.
      - 4.00
 
    * - In-circuit threshold
-     - 3.06
-     - 3.07
-     - 5.36
+     - 3.39
+     - 3.11
+     - 5.35
      - 3.12
 
    * - Kick
-     - 1.27
      - 1.31
-     - 1.52
+     - 1.31
+     - 1.53
      - 1.38
 
    * - Charge injection
-     - 0.06
-     - 0.15
-     - 0.05
-     - 0.08
+     - 0.04
+     - 0.11
+     - 0.01
+     - 0.10
 
    * - Loop droop over a run
-     - 0.83
-     - 0.20
-     - 0.88
-     - 1.69
+     - 0.66
+     - 0.09
+     - 0.68
+     - 1.48
 
    * - Noise, 7 sigma (.noise estimate)
-     - 12.02
-     - 12.84
-     - 10.92
-     - 12.29
+     - 11.08
+     - 12.06
+     - 10.10
+     - 11.24
 
    * - Margin
-     - 6.01
-     - 5.40
-     - 4.50
-     - 4.70
+     - 5.67
+     - 5.19
+     - 4.43
+     - 4.86
 
 The definitions of the terms and the command are in doc/error_budget.rst.
-The budget ran on commit dfa71d4, before the wider up clamp of the
-power-up fix (doc/failures/powerup_vin_above_supply.rst) added 25 fF to
-C_vin, so every step of the current receiver is about 4 % smaller than in
-the tables above.
+The budget ran on commit d69313b, whose circuits are those of the CI run
+of section 5.1.
 
-The budget leaves about 6 mV at 8 uA where the transistors still make
+The budget leaves 4.4 to 5.7 mV at 8 uA where the transistors still make
 errors. The errors sit at the second and third bit of a run on the
 amplifier whose shift is adverse, and the part of the threshold that moves
 with the kicks while ``vin`` moves is not in the static block figures
