@@ -337,12 +337,13 @@ balance code is -3.
 
 The noise estimate comes from ``.noise`` at a frozen operating point,
 because ngspice's devices are silent in a transient (doc/noise_estimate.rst).
-At typ it is 1.72 mV rms on the held difference: 0.45 mV of kT/C on each
-hold node, 0.56 mV of the sense amplifier over its 137 ps window, 1.44 mV
-of the sink's current noise over one bit and 0.41 mV of shot noise at
-150 uA (``signoff sim signoff/rx.toml noise --corner typ`` on commit
-86cac75). Seven sigma is 12.0 mV, the shift of the error benches beyond the
-4 mV of offset.
+At typ it is 1.58 mV rms on the held difference: 0.45 mV of kT/C on each
+hold node, 0.54 mV of the sense amplifier over its integration window,
+1.30 mV of the sink's current noise over one bit and 0.37 mV of shot noise
+at 150 uA, with vin's capacitance taken as 600 fF (``signoff sim
+signoff/rx.toml noise --corner typ,slow,slow_cold,fast`` on commit
+d69313b). Seven sigma is 11.1 mV at typ and 10.1 to 12.1 mV over the
+corners, the shift of the error benches beyond the 4 mV of offset.
 
 8 Loop step and stability
 =========================
