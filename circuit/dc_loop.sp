@@ -9,8 +9,10 @@
 * Loop gain. The OTA's tails come from a constant-gm reference whose
 * resistor is a switched capacitor on the loop clock, so the OTA's gm
 * times the loop filter's SC resistor is a ratio of capacitors at every
-* corner. What remains of the crossover's spread is the V-to-I resistor
-* (rsil) and the photodiode's capacitance.
+* corner. The V-to-I resistor is rppd, which spreads 1.26 times over the
+* corners where rsil would spread 2.18 times. What remains of the
+* crossover's spread is that resistor, the follower and mirror (0.75 of
+* 3/R at ss, 0.87 at ff) and the photodiode's capacitance.
 *
 * Slew boost. Beyond the OTA's range a clamp on vin takes the mismatch
 * between light and sink. A replica of the clamp at vin = vset gives the
@@ -228,7 +230,7 @@ xm1   vd   ctrl vs  vss sg13_lv_nmos w=16u l=1u ng=4            $ 12 uA, four 4u
 xmib  vd   pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=12          $ 12 uA
 xm2   vs   vd   vdd vdd sg13_lv_pmos w=10u l=0.35u              $ up to 80 uA
 xm3   sink_gate vd vdd vdd sg13_lv_pmos w=10u l=0.35u           $ 1:1 copy of xm2
-xrvi  vs   vss  vss rsil w=0.5u l=170u                          $ 2.3 kohm, 0.3 V at 80 uA at slow
+xrvi  vs   vss  vss rppd w=4u l=29.2u                           $ 1.9 kohm, slow_cold's 2.08 kohm of rsil, whose slewed small step needs that gain
 xmsub sink_gate nbias vss vss sg13_lv_nmos w=1.2u l=0.5u        $ about 6 uA offset
 xmsd  sink_gate sink_gate vss vss sg13_lv_nmos w=4.8u l=0.8u    $ mirror reference, one 4.8u unit
 xmsk  sink_mid sink_gate vss vss sg13_lv_nmos w=14.4u l=0.8u ng=3 $ three units, 180 uA

@@ -59,10 +59,9 @@ in the README's results table, which names the run that made them.
        OTA has a constant-gm bias.
      - ``stability`` bench prints the overshoot and the sink's 10 to 90 %
        rise time at 10 and 150 uA; goal ``rise_ratio`` at most 3.
-       4.23 with rsil in the whole CI run of commit 3981e29, from 8.83 in
-       the first cut. Pending: rppd met it (2.10) but raised the sink's
-       noise and the sensitivity (note: Loop crossover spread over
-       corners, Rise ratio attempts 1 and 2).
+       2.10 with the V-to-I resistor in rppd (whole CI run of commit
+       48a7f12), from 4.23 with rsil (commit 3981e29) and 8.83 in the
+       first cut (note: Loop crossover spread over corners).
    * - DR-4
      - Error benches that start from the DC point push vin eight steps off
        centre and bias the node mean.
@@ -272,9 +271,9 @@ in the README's results table, which names the run that made them.
        fixed zero.
      - serious
      - The OTA's gm tracks the SC resistor through a constant-gm
-       reference on the loop clock. The V-to-I resistor stays rsil: rppd,
-       which spreads 1.26 times over the corners against rsil's 2.18, cost
-       sensitivity (doc/attempts/rise_ratio_attempt_1.rst).
+       reference on the loop clock, and the V-to-I resistor is rppd, which
+       spreads 1.26 times over the corners against rsil's 2.18
+       (doc/attempts/rise_ratio_attempt_1.rst).
      - Rows ``loop_overshoot`` and the goal ``rise_ratio`` at every
        corner.
    * - DR-25

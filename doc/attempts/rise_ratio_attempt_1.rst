@@ -8,7 +8,7 @@ The V-to-I resistor ``xrvi`` went from rsil (w=0.5u l=170u, 2.31 kohm
 at typ) to rppd w=4u l=29.2u, 1.91 kohm at typ. The value was chosen so
 that slow_cold, the corner with the highest ``loop_overshoot`` (23.56 %
 at 10 uA), keeps the resistance it had in rsil (2.08 kohm). Nothing else
-changed (commit 79f2105). It was reverted after the whole CI run (section 5).
+changed (commit 79f2105). It is kept (section 5).
 
 2 Reason
 --------
@@ -191,17 +191,18 @@ The sink pole at slow fell from 55.4 to 46.1 MHz with the lower
 resistance there, and scres_error at slow moved by 0.26 points with the
 control range at which that bench holds ctrl.
 
-5 Whole CI run, and why the change was not kept
------------------------------------------------
+5 Whole CI run
+--------------
 
 The whole CI run of commit 48a7f12 (`.ci/run` in a clean clone with an
-empty HOME, 8 cores) carried this resistor. rise_ratio was met there, but
-the higher V-to-I gain at typ and slow raised the sink's noise: the noise
+empty HOME, 8 cores) carried this resistor and met rise_ratio (2.10). The
+higher V-to-I gain at typ and slow raised the sink's noise: the noise
 shift at typ went from 11.08 to 11.62 mV and at slow from 12.06 to
 13.13 mV (`signoff sim signoff/rx.toml noise` at the four corners, on
 commit d69313b and on d69313b with this branch merged). The transistors'
 bisected sensitivity went from 8.625 uA (`signoff sim signoff/rx.toml sens
 --corner typ` on commit d69313b) to 9.0 uA and errors_6u from 82 to 94,
 and model_error_pct read 21.2 % against its 20 %. The resistor went back to
-rsil, because the receiver's sensitivity is the main function, and
-rise_ratio stays unmet with this attempt on record.
+rsil in commit 3630a67, and the whole CI run of commit fd99bdd then stopped
+the step deck at fast (note: Step deck at fast with rsil and the 12-finger
+tail), so rppd is kept, with the sensitivity of the 48a7f12 run.

@@ -29,12 +29,13 @@ alike. The follower and the mirror deliver 0.75 of 3/R at ss against
 3 Fix
 -----
 
-None kept. As rppd (w=4u l=29.2u), whose sheet spreads 234 to 286 ohm per
-square and whose temperature coefficient is +170 ppm/K, the V-to-I
-resistor spreads 1.26 times over the corners, and at 1.9 kohm (slow_cold's
-2.08 kohm of rsil, note: Small step at slow_cold limited by the OTA's
-output) rise_ratio was 2.10. G at 10 uA was then 1.271, 1.040, 1.077 and
-1.524 mS, and the higher gain at typ and slow raised the sink's noise and
-the bisected sensitivity from 8.625 to 9.0 uA, so the resistor stays
-rsil. The runs and figures are in Rise
+The V-to-I resistor is rppd (w=4u l=29.2u), whose sheet spreads 234 to
+286 ohm per square and whose temperature coefficient is +170 ppm/K, so it
+spreads 1.26 times over the corners. Its value, 1.9 kohm at typ, keeps
+the resistance that slow_cold had with rsil (2.08 kohm), because the
+10 uA step there is slew-limited and overshoots further with less gain
+(note: Small step at slow_cold limited by the OTA's output). G at 10 uA
+is now 1.271, 1.040, 1.077 and 1.524 mS, and rise_ratio is 2.10 in the
+whole CI run of commit 48a7f12. The higher gain at typ and slow raises the
+sink's noise, and the bisected sensitivity went from 8.625 to 9.0 uA. The runs and figures are in Rise
 ratio attempt 1.
