@@ -65,58 +65,55 @@ The ports of the top level are listed below.
 
 ## 2 Results
 
-The figures below come from the whole CI run of commit 3981e29 on the
+The figures below come from the whole CI run of commit 48a7f12 on the
 drawn and extracted core (`.ci/run` in a clean clone with an empty HOME,
-8 cores), unless a note names another run. Corners are typ (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V, -40 C) and fast
-(ff, 1.32 V, -40 C). Every error and sensitivity run carries the trim shift
-of section 5. Where a row has two means, the figures are at 10 and 150 uA.
-Rows that are not met are listed in `signoff/pending` with their reasons,
-and the datasheet (`doc/datasheet.rst`) has every row.
+8 cores), whose circuits, benches and code are those of this tree. Corners
+are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss,
+1.08 V, -40 C) and fast (ff, 1.32 V, -40 C). Every error and sensitivity
+run carries the trim shift of section 5. Where a row has two means, the
+figures are at 10 and 150 uA. Rows that are not met are listed in
+`signoff/pending` with their reasons, and the datasheet
+(`doc/datasheet.rst`) has every row.
 
 | Row                  | Limit    | typ      | slow     | slow_cold | fast     | Status  |
 |----------------------|----------|----------|----------|-----------|----------|---------|
 | errors_6u            | 0 bits   | 94       |          |           |          | pending |
 | sensitivity (stretch)| 6 uA     | 9.0 uA   |          |           |          | printed |
-| errors_8u            | 0 bits   | 19 / 13  | 13 / 13  | 28 / 33 (a) | 25 / 25  | pending |
-| node_mean            | 60 mV    | 6.5 / 7.8 | 2.3 / 0.1 | 5.0 / 7.0 (a) | 8.8 / 8.6 | met     |
-| last_step            | 0.8      | 1.01 / 0.93 | 0.93 / 0.84 | 1.02 / 0.96 (a) | 1.08 / 1.00 | met  |
-| power                | 1000 uW  | 379 uW   |          |           |          | met     |
-| offset, worst of 30  | 4 mV     | 3.24     | 8.01     | 5.27      | 2.93     | pending |
-| powerup_overshoot    | 25 %     | 0.74     | 0.13     | 1.27      | 1.54     | met     |
-| powerup_settle       | 10 mV    | 0.30     | 0.51     | 0.19      | 0.39     | met     |
-| step_overshoot       | 25 %     | 0.57     | 0.09     | 0.50      | 1.13     | met     |
-| step_settle          | 10 mV    | 0.38     | 0.26     | 0.08      | 0.28     | met     |
-| loop_overshoot       | 25 %     | 18.3 / 3.5 | 3.0 / 0.1 | 23.6 / 2.8 | 17.5 / 8.0 | met |
-| model_sensitivity (stretch) |  | 7.31 uA  |          |           |          | printed |
-| model_error_pct (goal) | 20 %   | 18.75 %  |          |           |          | met     |
+| errors_8u            | 0 bits   | 19 / 13  | 19 / 19  | 0 / 0     | 18 / 13  | pending |
+| node_mean            | 60 mV    | 7.1 / 8.4 | 2.1 / 0.5 | 5.8 / 7.7 | 8.9 / 8.5 | met     |
+| last_step            | 0.8      | 1.02 / 0.95 | 0.96 / 0.88 | 1.02 / 0.96 | 1.07 / 1.00 | met  |
+| power                | 1000 uW  | 380 uW   |          |           |          | met     |
+| offset, worst of 30  | 4 mV     | 1.99     | 5.12     | 3.40      | 3.01     | pending |
+| powerup_overshoot    | 25 %     | 0.89     | 0.49     | 1.38      | 1.42     | met     |
+| powerup_settle       | 10 mV    | 0.31     | 0.88     | 0.19      | 0.42     | met     |
+| step_overshoot       | 25 %     | 0.70     | 0.22     | 0.50      | 1.04     | met     |
+| step_settle          | 10 mV    | 0.40     | 0.76     | 0.08      | 0.21     | met     |
+| loop_overshoot       | 25 %     | 16.6 / 4.6 | 6.5 / 0.9 | 23.5 / 2.8 | 19.1 / 7.3 | met |
+| model_sensitivity (stretch) |  | 7.09 uA  |          |           |          | printed |
+| model_error_pct (goal) | 20 %   | 21.2 %   |          |           |          | pending |
 | logic_failures, logic_unknowns | 0 | 0, 0 |         |           |          | met     |
-| flow setup, hold slack | 0 ns   |          | 6.16 (b) |           | 0.20 (b) | met     |
+| flow setup, hold slack | 0 ns   |          | 6.16 (a) |           | 0.20 (a) | met     |
 | flow_violations      | 0        | 0        |          |           |          | met     |
 
 The project's own rows cover the review findings.
 
 | Row                  | Limit    | typ      | slow     | slow_cold | fast     | Status  |
 |----------------------|----------|----------|----------|-----------|----------|---------|
-| kick_step_spread     | 0.5 mV   | 0.73     |          | 1.52      | 0.67     | pending |
-| kick_threshold_shift | 1 mV     | 0.10     |          | 0.21      | 8.20     | pending |
-| sink_pole            | 40 MHz   | 68.5     | 55.4     | 83.3      | 79.8     | met     |
-| scres_error          | 10 %     | 0.36     | 8.81     | 6.67      | 9.74     | met     |
-| leak_offset          | 5 mV     | 0.31     | 1.01     | 0.12      | 0.21     | met     |
-| powerup_vin          | 300 mV   | 66.9     | 159.9    | 272.7     | -51.2    | met     |
-| rise_ratio (goal)    | 3        | 4.23     |          |           |          | pending |
+| kick_step_spread     | 0.5 mV   | 0.73     |          | 1.51      | 0.68     | pending |
+| kick_threshold_shift | 1 mV     | 0.14     |          | 0.11      | 8.12     | pending |
+| sink_pole            | 40 MHz   | 63.9     | 46.1     | 83.1      | 81.9     | met     |
+| scres_error          | 10 %     | 0.36     | 9.08     | 6.66      | 9.42     | met     |
+| leak_offset          | 5 mV     | 0.31     | 1.10     | 0.12      | 0.21     | met     |
+| powerup_vin          | 300 mV   | 66.9     | 155.0    | 272.7     | -51.1    | met     |
+| rise_ratio (goal)    | 3        | 2.10     |          |           |          | met     |
 | hold_step_error, sampler | 2 mV | 1.00     | 1.06     |           | 1.08     | met     |
-| decision_time, sense_amp | 0.4 ns | 1.06   | 1.51     |           | 0.78     | pending |
+| decision_time, sense_amp | 0.4 ns | 1.06   | 1.41     |           | 0.82     | pending |
 
-(a) In that run the noise deck's operating point at slow_cold fell back to
-a transient one, so the three error runs there stopped. The deck now holds
-the loop for its operating point, and these figures come from `signoff sim
-signoff/rx.toml errors --corner slow_cold --at imean=10u,150u --at
-iswing=8u` on commit 3198774. (b) The flow's own
+(a) The flow's own
 Liberty corners with a 5 % derate (setup at slow, hold at fast).
 
-The noise estimate (`noise` bench, `doc/noise_estimate.rst`) is 1.72 mV rms
-at typ, so the shift is 16.2 mV (40 LSB of 0.41 mV on the extracted sense
+The noise estimate (`noise` bench, `doc/noise_estimate.rst`) is 1.66 mV rms
+at typ, so the shift is 16.0 mV (40 LSB of 0.40 mV on the extracted sense
 amplifier, whose balance code is -3). The error budget
 (`doc/error_budget.rst`) leaves no margin at 6 uA at any corner.
 
@@ -212,35 +209,36 @@ Liberty corners and a 5 % derate (doc/config_logic.rst). The error budget
 ### 5.1 CPU time
 
 `.ci/run` prints the shell's CPU seconds at its end. The whole CI run of
-commit 3981e29 took 24,879 s of user and 137 s of system CPU time (25,016 s)
-and 3711 s of wall time on 8 cores, against the budget of 12,000 s, so
-`ci_time` stays pending. The table below gives each bench's run seconds,
-from its run folders (`python3 -m haadex.cputime build/signoff/rx/spec`),
-with eight runs side by side, so a run's seconds are a little over its CPU
-time.
+commit 48a7f12 took 17,385 s of user and 120 s of system CPU time (17,505 s)
+and 2423 s of wall time on 8 cores, against the budget of 12,000 s, so
+`ci_time` stays pending (doc/attempts/ci_time_attempt_4.rst). The longest
+single run was 447 s, within the 12 minutes. The table below gives each
+bench's run seconds, from its run folders (`python3 -m haadex.cputime
+build/signoff/rx/spec`), with eight runs side by side, so a run's seconds
+are a little over its CPU time.
 
 | Bench | Runs | Seconds | Longest run |
 |-------|------|---------|-------------|
-| errors | 45 | 7289 | 713 |
-| sens | 10 | 4768 | 692 |
-| powerup | 4 | 3087 | 850 |
-| latency | 8 | 2812 | 383 |
-| step | 4 | 2775 | 794 |
-| offset | 120 | 2596 | 29 |
-| stability | 8 | 2513 | 395 |
-| kick | 3 | 1521 | 520 |
-| model | 7 | 473 | 155 |
-| leak | 4 | 398 | 111 |
-| scres | 4 | 286 | 84 |
-| noise | 4 | 153 | 48 |
-| sink_ac | 4 | 45 | 13 |
-| all ngspice runs | 225 | 28715 | |
+| errors | 48 | 4611 | 447 |
+| sens | 10 | 2714 | 444 |
+| stability | 8 | 2229 | 292 |
+| step | 4 | 1694 | 433 |
+| powerup | 4 | 1637 | 415 |
+| latency | 8 | 1595 | 241 |
+| offset | 120 | 1576 | 17 |
+| kick | 3 | 1083 | 364 |
+| model | 7 | 406 | 148 |
+| leak | 4 | 399 | 104 |
+| scres | 4 | 367 | 104 |
+| noise | 4 | 110 | 28 |
+| sink_ac | 4 | 38 | 11 |
+| all ngspice runs | 228 | 18458 | |
 
-The logic bench took 3 s and the flow 91 s (doc/config_logic.rst), and the
-four planted faults of `rx.toml` 170 s. The error runs that stopped at
-slow_cold in that run would add about 1,500 s. The largest lever left is
-the drawn sense amplifier's tail bias, whose 64 fingers the extraction
-lists one by one (doc/attempts/ci_time_attempt_3.rst).
+The logic bench, the flow and the three planted faults of `rx.toml` took
+149 s together (the faults check), and the sampler and sense-amplifier
+configurations under a minute each. The sense amplifier's tail is drawn
+as 12 fingers of 8 um, so each extracted amplifier has 52 MOS devices
+rather than 104, which took the whole run from 25,016 to 17,505 CPU s.
 
 ## 6 Layout
 
