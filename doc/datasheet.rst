@@ -133,57 +133,19 @@ plus seven sigma of the .noise estimate (section 7).
 
 .. include:: results.rst
 
-The error rows of the 8 uA runs are not in that table, because the run's
-three error runs at slow_cold stopped (section 5.1). Their figures at the
-other corners are below, at 10 and 150 uA of mean.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 12 16 16 16 16
-
-   * - Row
-     - Limit
-     - typ
-     - slow
-     - slow_cold
-     - fast
-   * - errors_8u
-     - 0 bits
-     - 19 / 13
-     - 13 / 13
-     - 28 / 33
-     - 25 / 25
-   * - node_mean
-     - 60 mV
-     - 6.52 / 7.78
-     - 2.29 / 0.09
-     - 5.02 / 7.00
-     - 8.82 / 8.62
-   * - last_step
-     - 0.8
-     - 1.01 / 0.93
-     - 0.93 / 0.84
-     - 1.02 / 0.96
-     - 1.08 / 1.00
-
 The drawn cells' own rows are in section 10.
 
 5.1 Runs
 --------
 
-The table comes from the whole CI run of commit 3981e29 (``.ci/run`` in a
-clean clone with an empty HOME, 8 cores), generated from its
-``build/signoff/rx/spec/values.csv`` by ``python3 -m haadex.results``. In
-that run the noise deck's operating point at slow_cold fell back to a
-transient one, which the benches refuse, so the noise row and the three
-error runs at slow_cold gave no figures. The noise deck now holds the loop
-for its operating point (commit 3198774 and later), and the slow_cold
-columns of the error rows above come from ``signoff sim signoff/rx.toml
-errors --corner slow_cold --at imean=10u,150u --at iswing=8u`` on that
-commit. The plots ``doc/plots/loop_step.png`` and
-``doc/plots/offset_histogram.png`` come from the same CI run
-(``python3 -m haadex.plot``), and ``doc/plots/typ_6u.png`` from ``make
-typ-run``, which shows both amplifiers pinned by their shifts at 6 uA.
+The table comes from the whole CI run of commit 48a7f12 (``.ci/run`` in a
+clean clone with an empty HOME, 8 cores), whose circuits, benches and code
+are those of this release, generated from its
+``build/signoff/rx/spec/values.csv`` by ``python3 -m haadex.results``. The
+plots ``doc/plots/loop_step.png`` and ``doc/plots/offset_histogram.png``
+come from the same run (``python3 -m haadex.plot``), and
+``doc/plots/typ_6u.png`` from ``make typ-run`` on an earlier commit, which
+shows both amplifiers pinned by their shifts at 6 uA.
 
 6 Error budget
 ==============
@@ -331,8 +293,8 @@ The offset row takes the worst of 30 fixed seeds after trim, each seed's
 code chosen at 1.2 V and 27 C and then held (``offset`` bench,
 doc/offset_bench.rst). The figures are in section 5, and
 ``doc/plots/offset_histogram.png`` shows the 30 seeds at each corner before
-and after trim. The untrimmed sigma is 5.30 mV at typ. The trim LSB is
-0.41 mV at typ (smallest over 0.72 to 0.98 V), and the drawn amplifier's
+and after trim. The untrimmed sigma is 6.56 mV at typ. The trim LSB is
+0.40 mV at typ (smallest over 0.72 to 0.98 V), and the drawn amplifier's
 balance code is -3.
 
 The noise estimate comes from ``.noise`` at a frozen operating point,
@@ -361,9 +323,9 @@ moving at its end.
 
 The supply power excluding the photocurrent is printed by the ``sens``
 bench over the counted bits of the 6 uA run at 80 uA of mean, 1.2 V and
-27 C: 379 uW against the specification's 1 mW (section 5). At 10 and
-150 uA of mean the error runs at typ printed 323 and 442 uW (commit
-86cac75), because the V-to-I stage and its copy into the 1:3 mirror draw
+27 C: 380 uW against the specification's 1 mW (section 5). At 10 and
+150 uA of mean the error runs at typ printed 324 and 443 uW (commit
+d69313b), because the V-to-I stage and its copy into the 1:3 mirror draw
 two thirds of the sink current from the supply.
 
 10 Drawn cells
@@ -401,13 +363,14 @@ Two amplifiers side by side and the sampler above them fit in 95.6 x
 the same pins (doc/model.rst). Its parameters come from block benches that
 the ``model`` bench runs at typ on the same netlists as the transistors:
 C_vin 611 fF, hold gain 0.998, the in-circuit thresholds -4.35 and
--4.51 mV and kicks of the two amplifiers, the LSB at three input levels,
+-4.84 mV and kicks of the two amplifiers, the LSB at three input levels,
 the loop's gain, zero and lag, and the noise. With the transistors' trim
-shift and its noise term off, the model's bisected sensitivity is 7.31 uA
-against the transistors' 9.0 uA in the CI run of commit 3981e29, 18.75 %
-low, within the 20 % of the specification's goal. Over 1e5 bits a point, with the 4 mV offset and the
-noise term on, the model makes no error at 4.5 uA and above
-(``make model-ber``, doc/plots/model_ber.png).
+shift and its noise term off, the model's bisected sensitivity is 7.09 uA
+against the transistors' 9.0 uA in the CI run of commit 48a7f12, 21.2 %
+low, outside the 20 % of the specification's goal (section 13). Over 1e5
+bits a point, with the 4 mV offset and the noise term on, the model made no
+error at 4.5 uA and above on an earlier commit (``make model-ber``,
+doc/model.rst, doc/plots/model_ber.png).
 
 12 Configuration registers
 ==========================
@@ -460,31 +423,34 @@ reason, and where three attempts have been recorded they are in
    * - Row
      - Figure and reason
    * - errors_6u
-     - 94 errors at 6 uA (bisected sensitivity 9.0 uA). The 16.2 mV trim
+     - 94 errors at 6 uA (bisected sensitivity 9.0 uA). The 16.0 mV trim
        shift (4 mV plus seven sigma of the noise estimate) takes most of
        the 19.6 mV step on the 611 fF node, and the sink's current noise
-       is 1.44 of the 1.72 mV rms. Three attempts (errors_attempt_1 to 3).
+       is 1.39 of the 1.66 mV rms. Three attempts (errors_attempt_1 to 3).
    * - errors_8u
-     - 13 to 33 errors at 8 uA. The errors fall at the second and third bit of a
-       run on the amplifier whose shift is adverse, where about 6 mV of
-       in-circuit threshold is not in the balance code. Three attempts.
+     - 0 to 19 errors at 8 uA (none at slow_cold). The errors fall at the
+       second and third bit of a run on the amplifier whose shift is
+       adverse, where about 6 mV of in-circuit threshold is not in the
+       balance code. Three attempts.
    * - offset
-     - 8.01 mV worst of 30 seeds at slow. The held code overshoots at
-       0.98 V, where the trim weight is about 1.16 times its weight at
-       0.85 V, where the code is chosen. Three attempts (offset_attempt_1
-       to 3).
+     - 5.12 mV worst of 30 seeds at slow (seed 2, two seeds over 4 mV). The
+       held code overshoots at 0.98 V, where the trim weight is about 1.16
+       times its weight at 0.85 V, where the code is chosen. Three attempts
+       (offset_attempt_1 to 3).
    * - kick_step_spread, kick_threshold_shift
      - project rows on the kick of the sense amplifiers on the hold
        nodes; seven recorded attempts (doc/attempts/dr1_attempt_1 to 7).
-   * - rise_ratio (goal)
-     - 4.23: the V-to-I resistor (rsil) spreads 2.2 times over the corners.
+   * - model_error_pct (goal)
+     - 21.2 %: the model's static thresholds leave out the part of the
+       in-circuit threshold that moves with the kicks while vin moves, so
+       the model is optimistic. No attempt recorded yet.
    * - decision_time (sense_amp)
      - 0.82 to 1.41 ns against 0.4 ns for 1 mV held. Regeneration with the
        trim banks on the inner nodes sets the time, and twice the tail,
        twice the input pair or a longer pair gained at most 12 %. Three
        attempts (decision_time_attempt_1 to 3).
    * - ci_time
-     - 25,016 CPU s against 12,000, three attempts (ci_time_attempt_2 and 3,
+     - 17,505 CPU s against 12,000, four attempts (ci_time_attempt_2 to 4,
        loop_ci_time).
 
 The worst-seed run of the whole receiver (``make worst-seed``, doc/runs.rst

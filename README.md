@@ -234,8 +234,8 @@ are a little over its CPU time.
 | sink_ac | 4 | 38 | 11 |
 | all ngspice runs | 228 | 18458 | |
 
-The logic bench, the flow and the three planted faults of `rx.toml` took
-149 s together (the faults check), and the sampler and sense-amplifier
+The three planted faults of `rx.toml` took 149 s (the faults check),
+and the sampler and sense-amplifier
 configurations under a minute each. The sense amplifier's tail is drawn
 as 12 fingers of 8 um, so each extracted amplifier has 52 MOS devices
 rather than 104, which took the whole run from 25,016 to 17,505 CPU s.
