@@ -229,7 +229,9 @@ in the README's results table, which names the run that made them.
      - A budget of 12,000 CPU seconds and 12 minutes a run.
      - The README's CPU table and the shell's CPU seconds printed at the
        end of .ci/run (``ci_time`` in signoff/pending until a whole run
-       on a clean clone shows the budget).
+       on a clean clone shows the budget). The whole CI run of commit
+       48a7f12 took 17,505 CPU s, with no run over 447 s
+       (doc/attempts/ci_time_attempt_4.rst).
    * - DR-20
      - The up clamp holds vin at 1.34 V with a 1.08 V supply at power-up.
      - minor
