@@ -182,16 +182,6 @@ class Trial:
     reads: tuple            # (d1 levels, d2 levels) in V, oldest first
 
 
-def integral(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise HaadexError(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(value) or value != round(value):
-        raise HaadexError(f"{what}: {text!r} is not a whole number")
-    return int(round(value))
-
-
 def voltage(text, what):
     try:
         value = float(text)
@@ -200,6 +190,13 @@ def voltage(text, what):
     if not math.isfinite(value):
         raise HaadexError(f"{what}: {text!r} is not a number")
     return value
+
+
+def integral(text, what):
+    value = voltage(text, what)
+    if value != round(value):
+        raise HaadexError(f"{what}: {text!r} is not a whole number")
+    return int(round(value))
 
 
 def trials(log):
