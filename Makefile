@@ -8,9 +8,9 @@ SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUTSIDE := runs/outside_ci.toml
 RECORDS := build/runs
-SWEEP_CORNERS ?= typ
-SWEEP_RAMPS   ?= 10n 1u
-SWEEP_LIGHTS  ?= 10u 80u 150u
+SWEEP_CORNERS ?= typ slow
+SWEEP_RAMPS   ?= 10n 30n 70n 100n 150n 1u
+SWEEP_LIGHTS  ?= 10u 20u 80u 150u
 
 .PHONY: all build test pytest signoff typ-run plot-deps pattern layout lock clean \
         sensitivity-offset-free offset-seeds crossings logic flow model-ber budget powerup-sweep \
@@ -104,19 +104,24 @@ model-ber: build plot-deps
 	$(PYTHON) -m haadex.model ber $(MODEL_RUN)/spec/model/typ/model build/model_ber > $(RECORDS)/model_ber.txt; \
 	    status=$$?; cat $(RECORDS)/model_ber.txt; exit $$status
 
-# one run at a time: every run is a 3 us record of the whole receiver
-powerup-sweep: build
+# One record per corner, ramp and light, each a 3 us record of the loop deck.
+# The records are independent: make -j N runs N of them side by side.
+SWEEP_RUNS := $(foreach corner,$(SWEEP_CORNERS),$(foreach ramp,$(SWEEP_RAMPS),\
+                $(foreach light,$(SWEEP_LIGHTS),powerup-sweep/$(corner)_$(ramp)_$(light))))
+
+powerup-sweep: $(SWEEP_RUNS)
+	@grep -H -E "^(row|powerup_sweep) " $(patsubst powerup-sweep/%,$(RECORDS)/powerup_sweep_%.txt,$(SWEEP_RUNS)) \
+	    | sed -e 's|^$(RECORDS)/||' > $(RECORDS)/powerup_sweep.txt; cat $(RECORDS)/powerup_sweep.txt
+
+# the run's name is CORNER_RAMP_LIGHT, and corner names may hold underscores
+.PHONY: $(SWEEP_RUNS)
+$(SWEEP_RUNS): powerup-sweep/%: build
 	@mkdir -p $(RECORDS)
-	@for corner in $(SWEEP_CORNERS); do \
-	    for ramp in $(SWEEP_RAMPS); do \
-	        for light in $(SWEEP_LIGHTS); do \
-	            run=$${corner}_$${ramp}_$$light; \
-	            echo "== powerup_sweep $$corner tramp=$$ramp imean=$$light"; \
-	            signoff sim $(OUTSIDE) powerup_sweep --corner $$corner --at tramp=$$ramp --at imean=$$light \
-	                --out build/signoff/powerup_sweep_$$run 2>&1 | tee $(RECORDS)/powerup_sweep_$$run.txt; \
-	        done; \
-	    done; \
-	done
+	@run=$*; light=$${run##*_}; rest=$${run%_*}; ramp=$${rest##*_}; corner=$${rest%_*}; \
+	echo "== powerup_sweep $$corner tramp=$$ramp imean=$$light"; \
+	signoff sim $(OUTSIDE) powerup_sweep --corner $$corner --at tramp=$$ramp --at imean=$$light \
+	    --out build/signoff/powerup_sweep_$$run > $(RECORDS)/powerup_sweep_$$run.txt 2>&1; \
+	status=$$?; cat $(RECORDS)/powerup_sweep_$$run.txt; exit $$status
 
 # drawn core cells: GDS under build/layout, pictures in doc/plots
 layout:
