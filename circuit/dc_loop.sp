@@ -55,12 +55,19 @@ xmpb  pbias pbias vdd   vdd sg13_lv_pmos w=2u    l=1u ng=2     $ 1 uA per 1u/1u 
 * ==================================================================
 * At power-up nbias trails the supply by tens of ns, because ibias charges
 * the sense amplifiers' tail gates as well. bok stays high until nbias
-* passes about 0.3 V. bgood then rises slowly (0.1 uA into about 25 fF):
-* near 0.35 V it releases floor and the down feed (bhold falls), and near
-* vdd - 0.4 V, about 100 ns later, the V-to-I stage and the up feed. Until
-* then the sink cannot run away while its bias settles, and the boost does
-* not charge Cz while the sink is held.
-xmok1 bok   vss  vdd vdd sg13_lv_pmos w=0.15u l=8u             $ weak pull-up, about 0.1 uA
+* passes about 0.3 V: Cc couples the supply's ramp onto it, because at
+* 125 C, on a ramp of about 100 ns, xmok2's current from a rising nbias
+* outruns xmok1 while the supply is still too low to turn xmok1 on. bgood
+* then rises slowly: near 0.35 V it releases floor and the down feed (bhold
+* falls), and near vdd - 0.4 V the V-to-I stage and the up feed. While
+* bhold is high the floor follower's input fb is held low as well, so its
+* feedback device is off rather than fighting the pull-down of floor, and
+* floor rises with fb at release instead of jumping above its level, which
+* ctrl would follow through the empty Cz. Until then the sink cannot run
+* away while its bias settles, and the boost does not charge Cz while the
+* sink is held.
+xmok1 bok   vss  vdd vdd sg13_lv_pmos w=0.15u l=8u             $ pull-up, 0.35 to 1.3 uA, under a third of xmok2's 5 uA at every corner
+xcokc bok   vdd  cap_cmim w=5.8u l=5.8u                         $ Cc 50 fF: 0.5 uA of pull-up on a 100 ns ramp, none once the supply is up
 xmok2 bok   nbias vss vss sg13_lv_nmos w=1u l=0.5u             $ pulls bok down once nbias passes about 0.3 V
 xmok3 bgood vss  vdd vdd sg13_lv_pmos w=0.15u l=8u             $ weak pull-up, the release's ramp
 xcok  bgood vss  cap_cmim w=3.7u l=3.7u                         $ 20 fF, sets the ramp
@@ -71,6 +78,7 @@ xmok5 vd    bgood vdd vdd sg13_lv_pmos w=1u l=0.13u             $ holds the V-to
 xmok7 bu    bgood vdd vdd sg13_lv_pmos w=1u l=0.13u             $ holds the up feed off
 xmok6 floor bhold vss vss sg13_lv_nmos w=1u l=0.13u             $ pulls floor down
 xmok8 bd    bhold vss vss sg13_lv_nmos w=1u l=0.13u             $ holds the down feed off
+xmokf fb    bhold vss vss sg13_lv_nmos w=1u l=0.13u             $ holds the floor follower's input low, its feedback device off
 
 * ==================================================================
 * Constant-gm reference, SC resistor on the loop clock

@@ -28,6 +28,16 @@ The crossings are defined as follows.
      - 1.08 V
      - 125 C
      - bcs
+   * - typ_hot_low
+     - tt
+     - 1.08 V
+     - 125 C
+     - typical
+   * - slow_hot_high
+     - ss
+     - 1.32 V
+     - 125 C
+     - wcs
    * - slow_bcs
      - ss
      - 1.08 V

@@ -43,7 +43,7 @@ the cells of the sign-off configuration `signoff/rx.toml`, and `rx_core` and
 | `trim_bank` | six binary-weighted MIM trim capacitors with NMOS switches       | 6 MOS, 12 MIM      |
 | `sr_latch`  | input inverters and a NOR latch, RZ pulses to NRZ                | 12 MOS             |
 | `phase_gen` | non-overlapping phi1, phi2 and the comparator clocks lat1, lat2  | 36 MOS, 4 MIM      |
-| `dc_loop`   | followers, constant-gm OTA, slew boost, SC resistor with Cz, V-to-I, sink | 120 MOS, 10 MIM, 1 R |
+| `dc_loop`   | followers, constant-gm OTA, slew boost, SC resistor with Cz, V-to-I, sink | 122 MOS, 11 MIM, 1 R |
 | `bias`      | reference diode for the sense-amplifier tails and the loop       | 1 MOS, 2 MIM, 2 R  |
 
 `sampler` and `sense_amp` (with both trim banks) are drawn by one KLayout
