@@ -75,7 +75,7 @@ xmok1 bok   vss  vdd vdd sg13_lv_pmos w=0.15u l=8u             $ pull-up, 0.35 t
 xcokc bok   vdd  cap_cmim w=5.8u l=5.8u                         $ Cc 50 fF: 0.5 uA of pull-up on a 100 ns ramp, none once the supply is up
 xmok2 bok   nbias vss vss sg13_lv_nmos w=1u l=0.5u             $ pulls bok down once nbias passes about 0.3 V
 xmok3 bgood pbias vdd vdd sg13_lv_pmos w=1u l=8u               $ 1/8 of a 1u/1u unit at its width: 0.14 uA within 4 % at every corner
-xcok  bgood vss  cap_cmim w=7.3u l=7.3u                         $ 80 fF: the release's ramp
+xcok  bgood vss  cap_cmim w=6.6u l=6.6u                         $ 65 fF: the release's ramp
 xmok4 bgood bok  vss vss sg13_lv_nmos w=1u l=0.5u              $ holds bgood low while bok is high
 xmok9 bhold vss  vdd vdd sg13_lv_pmos w=0.15u l=8u             $ weak pull-up
 xmoka bhold bgood vss vss sg13_lv_nmos w=1u l=0.5u             $ bhold falls as bgood passes about 0.35 V
