@@ -11,8 +11,8 @@ the plan was changed as stated. This table keeps each finding's failing case,
 its fix and the test or run of this project that covers it. A second set of
 cases (R2-1 and R2-2), also found by reading the plan, was run against the
 first transistor-level receiver. Findings DR-12 to DR-21 come from the
-review of that first receiver, and DR-22 to DR-28 from the review of the
-revised plan.
+review of that first receiver, DR-22 to DR-28 from the review of the
+revised plan, and DR-29 from a power-up sweep at 125 C.
 
 2 Findings
 ==========
@@ -316,3 +316,10 @@ in the README's results table, which names the run that made them.
        into the control node stays under a tenth of the OTA's range.
      - Row ``leak_offset`` at every corner; the ff, 1.08 V, 125 C crossing
        in doc/crossings.rst (4.39 mV).
+   * - DR-29
+     - At 125 C with 70 to 120 ns supply ramps the start-up guard never
+       engaged; the sink overshot three to six times.
+     - serious
+     - Cc onto bok; fb held with floor; bias-fed release ramp.
+     - Row ``powerup_ramp_overshoot``; ``make powerup-sweep``
+       (doc/powerup_sweep.rst).

@@ -16,82 +16,108 @@ parameters ahead of the deck and again after it, so a value given with
 
 ``make powerup-sweep`` runs the bench ``powerup_sweep`` of
 ``runs/outside_ci.toml`` (the same deck, with ``haadex.post
-powerup_sweep``) once for each light and ramp, one run at a time, at the
-corners in ``SWEEP_CORNERS`` (typ unless given), and writes its output to
-``build/runs/powerup_sweep.txt``. Besides the power-up rows' figures it
-prints ``reach_ns``, the time from the start of the ramp at which the
-sink's mean over a clock period first reaches 90 % of the light.
+powerup_sweep``) once for each corner in ``SWEEP_CORNERS`` (typ and slow
+unless given), ramp in ``SWEEP_RAMPS`` (10n, 30n, 70n, 100n, 150n and 1u)
+and light in ``SWEEP_LIGHTS`` (10u, 20u, 80u and 150u). Each record is its
+own make target, so ``make -k -j N`` runs N of them side by side; each
+writes ``build/runs/powerup_sweep_CORNER_RAMP_LIGHT.txt``, and the target
+collects their figures in ``build/runs/powerup_sweep.txt``. Besides the
+power-up rows' figures (overshoot, settle and vin_over_vdd_mv) it prints
+``reach_ns``, the time from the start of the ramp at which the sink's mean
+over a clock period first reaches 90 % of the light. The 125 C crossings
+typ_hot_low (tt, 1.08 V), fast_hot_low (ff, 1.08 V) and slow_hot_high
+(ss, 1.32 V) are corners of ``runs/outside_ci.toml`` (doc/runs.rst).
+
+The limits are the power-up rows': sink overshoot at most 25 % and the
+node's mean within 10 mV of vset by 3 us. vin_over_vdd_mv is judged by the
+``powerup_vin`` row (vdd + 0.3 V) at 80 uA only.
 
 2 Results
 =========
 
-The sweep ran once at typ on revision 84713e6 (drawn core, loop decks at
-trtol=20 with a 1 ns ceiling), as the two halves
+The sweeps of sections 2.1 to 2.3 ran as three make commands, one after
+the other, after `make build`:
 
-    make -o build powerup-sweep SWEEP_RAMPS=10n
-    make -o build powerup-sweep SWEEP_RAMPS=1u
+    make -k -j8 -o build powerup-sweep SWEEP_CORNERS="slow_cold fast" SWEEP_RAMPS=... SWEEP_LIGHTS=...
+    make -k -j8 -o build powerup-sweep SWEEP_CORNERS="typ_hot_low fast_hot_low slow_hot_high" SWEEP_RAMPS=... SWEEP_LIGHTS=...
+    make -k -j8 -o build powerup-sweep
 
-side by side, after `make layout`. slow_cold was not run. Every run read
-back the light and the ramp it was given, so the run's parameters reached
-the deck. The results are listed below, with each run's seconds from
-``python3 -m haadex.cputime`` on its folder.
+with the ramps and lights named in each section, and the sweep of section
+2.4 as one command that names each record's target. Every record that was
+measured read back the light and the ramp it was given.
 
-.. list-table::
+2.1 Commit b947040
+------------------
+
+The start-up guard's first repair for 125 C (Cc onto bok, fb held with
+floor; doc/failures/powerup_guard_slow_ramp.rst). slow_cold and fast ran
+10 and 150 uA with 10 ns, 100 ns and 1 us ramps, the crossings 10 and
+20 uA with 30, 70 and 100 ns ramps.
+
+Every ramp of 10 to 150 ns met both rows at every corner and crossing.
+The largest overshoots there were 14.8 % at fast (10 uA, 10 ns), 9.7 % at
+typ, 8.9 % at slow_hot_high, 7.5 % at slow and 7.0 % at slow_cold, all at
+10 uA, and the largest settle figure 3.96 mV at fast_hot_low. The 1 us
+ramp failed at three corners (doc/failures/powerup_release_during_ramp.rst):
+
+.. list-table:: Overshoot with the 1 us ramp, commit b947040
    :header-rows: 1
 
-   * - Ramp
-     - Light
-     - reach_ns
-     - Overshoot
-     - Settle
-     - vin_over_vdd_mv
-     - Seconds
-   * - 10 ns
+   * - Corner
      - 10 uA
-     - 397.7
-     - 7.74 %
-     - 0.301 mV
-     - -10.7
-     - 535
-   * - 10 ns
+     - 20 uA
      - 80 uA
-     - 264.3
-     - 0.74 %
-     - 0.304 mV
-     - 66.9
-     - 471
-   * - 10 ns
      - 150 uA
-     - 265.7
-     - 0.36 %
-     - 0.279 mV
-     - 97.9
-     - 436
-   * - 1 us
-     - 10 uA
-     - 828.4
-     - 8.97 %
-     - 0.356 mV
-     - -71.1
-     - 430
-   * - 1 us
-     - 80 uA
-     - 802.1
-     - 1.24 %
-     - 0.423 mV
-     - -82.0
-     - 371
-   * - 1 us
-     - 150 uA
-     - 844.7
-     - 0.33 %
-     - 0.346 mV
-     - -62.9
-     - 442
+   * - typ
+     - 27.09 %
+     - 16.80 %
+     - 3.82 %
+     - 1.60 %
+   * - slow
+     - 9.45 %
+     - 6.75 %
+     - 1.00 %
+     - 0.42 %
+   * - slow_cold
+     - 21.94 %
+     -
+     -
+     - 1.15 %
+   * - fast
+     - 153.45 %
+     -
+     -
+     - 6.20 %
 
-No run failed. With the 10 ns ramp the sink reaches 90 % of the light
-at 264 to 266 ns at 80 and 150 uA, and the 10 uA start is slower, with 7.7 % of overshoot, because the slew boost
-does little at that light. With the 1 us ramp reach_ns is 802 to 845 ns at
-every light, before the supply has finished its ramp, so there the supply
-and not the loop sets the start. Every run meets the power-up rows (25 % of overshoot, 10 mV of
-settle) and keeps vin below vdd + 0.3 V.
+2.2 Commit dbcffa1
+------------------
+
+bgood charged from the bias through a 0.15 um by 1.2 um PMOS into 100 fF.
+Only the first command ran (slow_cold and fast; 10 ns, 100 ns and 1 us;
+10, 20 and 150 uA), and the sweep was stopped after it. Every overshoot
+was met (at most 14.85 % at fast, 10 uA, 10 ns), but at slow_cold the loop
+was released 1.05 to 1.52 us after the start (reach_ns), and with the 1 us
+ramp at 10 and 150 uA ``haadex.post`` refused the records: vin's period
+means spanned 1.14 and 4.09 mV over the last 25 periods, against 1 mV, so
+the node had not settled by 3 us. That failure is the reason for the
+unit-width pull-up of commit 2b33f8b.
+
+2.3 Commit 2b33f8b
+------------------
+
+bgood charged through a 1 um by 8 um PMOS into 80 fF. The first two
+commands ran (slow_cold and fast with 10 ns, 100 ns and 1 us ramps; the
+three crossings with 30 ns, 100 ns and 1 us ramps; 10, 20 and 150 uA
+each), and the sweep was stopped in the third. Every overshoot was met
+(at most 11.52 % at fast, 10 uA, 10 ns) and every settle figure (at most
+3.86 mV at fast_hot_low, 150 uA, 1 us), but at fast_hot_low with the 1 us
+ramp and 10 uA ``haadex.post`` refused the record: vin's period means
+spanned 1.12 mV over the last 25 periods. The loop was released near
+1.3 us there, and its tail at 10 uA and 125 C was 41 mV above vset at
+1.5 us and 2.5 mV at 3 us, still closing. That failure is the reason for
+the 65 fF capacitor of commit 0a70d37.
+
+2.4 Commit 0a70d37
+------------------
+
+RESULTS

@@ -105,8 +105,10 @@ fail are not the ones that failed before.
 2.3 Power-up sweep
 ------------------
 
-`make powerup-sweep` runs the ``powerup`` deck at 10, 80 and 150 uA with
-10 ns and 1 us supply ramps. Its records and results are in
+`make powerup-sweep` runs the ``powerup`` deck at 10, 20, 80 and 150 uA
+with supply ramps of 10, 30, 70, 100 and 150 ns and 1 us, at typ and slow
+unless other corners, ramps or lights are given. Its records and results,
+at the 125 C crossings, slow_cold and fast as well, are in
 doc/powerup_sweep.rst.
 
 2.4 Crossings

@@ -28,9 +28,9 @@ The up clamp is twice as wide (w=80u ng=8, replica two fingers, so the
 balance current taken off is still four times the clamp's), and a
 start-up clamp ``xmca`` (w=4u) with its gate on bgood holds vin a
 threshold above bgood while the guard holds the sink. Neither alone was
-enough (doc/attempts/powerup_vin_attempt_1 and 2). The highest vin now comes at about 139 ns,
-when bgood is up and the wide clamp holds vin until the sink takes the
-light.
+enough (doc/attempts/powerup_vin_attempt_1 and 2). With the guard of
+that fix the highest vin came at about 139 ns, when bgood was up and the
+wide clamp held vin until the sink took the light.
 
 4 Runs
 ------
