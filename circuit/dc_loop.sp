@@ -58,24 +58,19 @@ xmpb  pbias pbias vdd   vdd sg13_lv_pmos w=2u    l=1u ng=2     $ 1 uA per 1u/1u 
 * passes about 0.3 V: Cc couples the supply's ramp onto it, because at
 * 125 C, on a ramp of about 100 ns, xmok2's current from a rising nbias
 * outruns xmok1 while the supply is still too low to turn xmok1 on. bgood
-* then rises on a current taken from the bias: near 0.35 V it releases
-* floor and the down feed (bhold falls), and near vdd - 0.4 V the V-to-I
-* stage and the up feed, several hundred ns after bok falls. The current
-* ramps with the bias, which ramps with the supply, so on a 1 us supply
-* ramp the release comes after the ramp's end rather than at about 0.85 V,
-* and the loop does not acquire while floor, the V-to-I stage and the
-* clamps still move with the supply. While bhold is high the floor
-* follower's input fb is held low as well, so its feedback device is off
-* rather than fighting the pull-down of floor, and floor rises with fb at
-* release instead of jumping above its level, which ctrl would follow
-* through the empty Cz. Until the release the sink cannot run away while
-* its bias settles, and the boost does not charge Cz while the sink is
-* held.
+* then rises slowly: near 0.35 V it releases floor and the down feed (bhold
+* falls), and near vdd - 0.4 V the V-to-I stage and the up feed. While
+* bhold is high the floor follower's input fb is held low as well, so its
+* feedback device is off rather than fighting the pull-down of floor, and
+* floor rises with fb at release instead of jumping above its level, which
+* ctrl would follow through the empty Cz. Until then the sink cannot run
+* away while its bias settles, and the boost does not charge Cz while the
+* sink is held.
 xmok1 bok   vss  vdd vdd sg13_lv_pmos w=0.15u l=8u             $ pull-up, 0.35 to 1.3 uA, under a third of xmok2's 5 uA at every corner
 xcokc bok   vdd  cap_cmim w=5.8u l=5.8u                         $ Cc 50 fF: 0.5 uA of pull-up on a 100 ns ramp, none once the supply is up
 xmok2 bok   nbias vss vss sg13_lv_nmos w=1u l=0.5u             $ pulls bok down once nbias passes about 0.3 V
-xmok3 bgood pbias vdd vdd sg13_lv_pmos w=1u l=8u               $ 1/8 of a 1u/1u unit at its width: 0.14 uA within 4 % at every corner
-xcok  bgood vss  cap_cmim w=6.6u l=6.6u                         $ 65 fF: the release's ramp
+xmok3 bgood vss  vdd vdd sg13_lv_pmos w=0.15u l=8u             $ weak pull-up, the release's ramp
+xcok  bgood vss  cap_cmim w=3.7u l=3.7u                         $ 20 fF, sets the ramp
 xmok4 bgood bok  vss vss sg13_lv_nmos w=1u l=0.5u              $ holds bgood low while bok is high
 xmok9 bhold vss  vdd vdd sg13_lv_pmos w=0.15u l=8u             $ weak pull-up
 xmoka bhold bgood vss vss sg13_lv_nmos w=1u l=0.5u             $ bhold falls as bgood passes about 0.35 V
