@@ -138,7 +138,7 @@ The drawn cells' own rows are in section 10.
 5.1 Runs
 --------
 
-The table comes from the whole CI run of commit 48a7f12 (``.ci/run`` in a
+The table comes from the whole CI run of commit 74e31fa (``.ci/run`` in a
 clean clone with an empty HOME, 8 cores), whose circuits, benches and code
 are those of this release, generated from its
 ``build/signoff/rx/spec/values.csv`` by ``python3 -m haadex.results``. The
@@ -318,6 +318,18 @@ crossover as the 10 to 90 % rise. The figures are in section 5, and
 step at typ and slow. The common-level meter and ``haadex.loop`` refuse a record that is still
 moving at its end.
 
+At power-up the supply, the bias current and the clock ramp together,
+with 10 to 150 uA of light from the start. The start-up guard holds floor
+down and the sink off until the bias is up. With ramps of 10 to 150 ns
+the power-up sweep of commit b947040 (doc/powerup_sweep.rst 2.1) met both
+power-up rows at typ and slow (10 to 150 uA), at slow_cold and fast (10
+and 150 uA, 10 and 100 ns) and at the three 125 C crossings (10 and
+20 uA, 30 to 100 ns), with at most 14.8 % of overshoot (fast, 10 uA), and
+the sink reached 90 % of the light 188 to 538 ns after the start. With a
+1 us ramp the sink overshoots by up to 27.1 % at typ and 153 % at fast at
+10 uA, against 25 %, so power-up with ramps near 1 us is not met (signoff/pending). The row
+``powerup_ramp_overshoot`` runs a 100 ns ramp at 20 uA in CI.
+
 9 Power
 =======
 
@@ -366,7 +378,7 @@ C_vin 611 fF, hold gain 0.998, the in-circuit thresholds -4.35 and
 -4.84 mV and kicks of the two amplifiers, the LSB at three input levels,
 the loop's gain, zero and lag, and the noise. With the transistors' trim
 shift and its noise term off, the model's bisected sensitivity is 7.09 uA
-against the transistors' 9.0 uA in the CI run of commit 48a7f12, 21.2 %
+against the transistors' 9.0 uA in the CI run of commit 74e31fa, 21.2 %
 low, outside the 20 % of the specification's goal (section 13). Over 1e5
 bits a point, with the 4 mV offset and the noise term on, the model made no
 error at 4.5 uA and above on an earlier commit (``make model-ber``,
@@ -449,9 +461,10 @@ reason, and where three attempts have been recorded they are in
        trim banks on the inner nodes sets the time, and twice the tail,
        twice the input pair or a longer pair gained at most 12 %. Three
        attempts (decision_time_attempt_1 to 3).
-   * - ci_time
-     - 17,505 CPU s against 12,000, four attempts (ci_time_attempt_2 to 4,
-       loop_ci_time).
+   * - powerup_slow_ramp
+     - With a 1 us supply ramp the sink overshoots 27.1 % at typ and 153 %
+       at fast at 10 uA, against 25 %. Three attempts
+       (powerup_ramp_attempt_1 to 3).
 
 The worst-seed run of the whole receiver (``make worst-seed``, doc/runs.rst
 2.7) made no errors at typ and fast with the codes found in its own run, but

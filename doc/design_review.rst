@@ -320,6 +320,6 @@ in the README's results table, which names the run that made them.
      - At 125 C with 70 to 120 ns supply ramps the start-up guard never
        engaged; the sink overshot three to six times.
      - serious
-     - Cc onto bok; fb held with floor; bias-fed release ramp.
+     - Cc onto bok; fb held with floor; 1 us ramps pending.
      - Row ``powerup_ramp_overshoot``; ``make powerup-sweep``
        (doc/powerup_sweep.rst).

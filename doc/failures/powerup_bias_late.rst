@@ -29,10 +29,8 @@ V-to-I gate node and the up feed are held at vdd. The floor is released
 first and the sink about 100 ns later, from the bottom of its range. A
 threshold taken from a replica of the bias diode, meant to release
 closer to nbias's final value, never released at three corners and was
-dropped. The guard was changed since for 125 C and for slow supply ramps,
-and bgood now rises over several hundred ns
-(doc/failures/powerup_guard_slow_ramp.rst and
-powerup_release_during_ramp.rst).
+dropped. The guard was changed since for 125 C
+(doc/failures/powerup_guard_slow_ramp.rst).
 
 4 Run
 -----

@@ -26,19 +26,15 @@ release held until the ramp's end by a diagnostic source 9.6 %.
 3 Fix
 -----
 
-bgood is charged by 1/8 of a 1 uA bias unit into 65 fF instead of by a
-long PMOS from the supply into 20 fF. The current ramps with the bias, so
-on a 1 us ramp the release comes after the ramp's end. The pull-up is a
-1 um by 8 um PMOS on pbias, at the unit's width: 0.136 to 0.147 uA over
-the corners. Two first cuts failed the node's settling instead: a 0.15 um
-by 1.2 um device into 100 fF (commit dbcffa1) gave 0.10 to 0.22 uA and
-released the loop at about 1.4 us at slow_cold, and the unit-width device
-into 80 fF (commit 2b33f8b) near 1.3 us at ff, 1.08 V and 125 C. With
-the 1 us ramp the records there at 10 uA, and at slow_cold at 150 uA as
-well, had not settled by 3 us (doc/powerup_sweep.rst).
+Not fixed. Charging bgood from the bias, so that its ramp follows the
+supply's, met the overshoot with every ramp, but two cuts left the node
+unsettled at 3 us at slow_cold and at ff, 1.08 V and 125 C, and the third
+(65 fF) broke the step deck's operating point at typ
+(doc/attempts/powerup_ramp_attempt_1 to 3). The guard is that of commit
+b947040, and the 1 us ramps stay in signoff/pending.
 
 4 Runs
 ------
 
-The power-up sweeps of commits b947040, dbcffa1, 2b33f8b and 0a70d37 are
-in doc/powerup_sweep.rst.
+The power-up sweeps of commit b947040 and of the three attempts are in
+doc/powerup_sweep.rst.

@@ -65,7 +65,7 @@ The ports of the top level are listed below.
 
 ## 2 Results
 
-The figures below come from the whole CI run of commit 48a7f12 on the
+The figures below come from the whole CI run of commit 74e31fa on the
 drawn and extracted core (`.ci/run` in a clean clone with an empty HOME,
 8 cores), whose circuits, benches and code are those of this tree. Corners
 are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss,
@@ -79,15 +79,15 @@ figures are at 10 and 150 uA. Rows that are not met are listed in
 |----------------------|----------|----------|----------|-----------|----------|---------|
 | errors_6u            | 0 bits   | 94       |          |           |          | pending |
 | sensitivity (stretch)| 6 uA     | 9.0 uA   |          |           |          | printed |
-| errors_8u            | 0 bits   | 19 / 13  | 19 / 19  | 0 / 0     | 18 / 13  | pending |
-| node_mean            | 60 mV    | 7.1 / 8.4 | 2.1 / 0.5 | 5.8 / 7.7 | 8.9 / 8.5 | met     |
-| last_step            | 0.8      | 1.02 / 0.95 | 0.96 / 0.88 | 1.02 / 0.96 | 1.07 / 1.00 | met  |
+| errors_8u            | 0 bits   | 19 / 13  | 19 / 19  | 0 / 0     | 19 / 13  | pending |
+| node_mean            | 60 mV    | 7.2 / 8.5 | 2.2 / 0.3 | 5.8 / 7.6 | 8.8 / 8.6 | met     |
+| last_step            | 0.8      | 1.03 / 0.95 | 0.96 / 0.87 | 1.03 / 0.96 | 1.07 / 1.00 | met  |
 | power                | 1000 uW  | 380 uW   |          |           |          | met     |
 | offset, worst of 30  | 4 mV     | 1.99     | 5.12     | 3.40      | 3.01     | pending |
-| powerup_overshoot    | 25 %     | 0.89     | 0.49     | 1.38      | 1.42     | met     |
-| powerup_settle       | 10 mV    | 0.31     | 0.88     | 0.19      | 0.42     | met     |
-| step_overshoot       | 25 %     | 0.70     | 0.22     | 0.50      | 1.04     | met     |
-| step_settle          | 10 mV    | 0.40     | 0.76     | 0.08      | 0.21     | met     |
+| powerup_overshoot    | 25 %     | 0.91     | 0.38     | 1.04      | 1.43     | met     |
+| powerup_settle       | 10 mV    | 0.31     | 0.85     | 0.19      | 0.53     | met     |
+| step_overshoot       | 25 %     | 0.74     | 0.22     | 0.50      | 1.04     | met     |
+| step_settle          | 10 mV    | 0.40     | 0.76     | 0.08      | 0.25     | met     |
 | loop_overshoot       | 25 %     | 16.6 / 4.6 | 6.5 / 0.9 | 23.5 / 2.8 | 19.1 / 7.3 | met |
 | model_sensitivity (stretch) |  | 7.09 uA  |          |           |          | printed |
 | model_error_pct (goal) | 20 %   | 21.2 %   |          |           |          | pending |
@@ -102,10 +102,11 @@ The project's own rows cover the review findings.
 | kick_step_spread     | 0.5 mV   | 0.73     |          | 1.51      | 0.68     | pending |
 | kick_threshold_shift | 1 mV     | 0.14     |          | 0.11      | 8.12     | pending |
 | sink_pole            | 40 MHz   | 63.9     | 46.1     | 83.1      | 81.9     | met     |
-| scres_error          | 10 %     | 0.36     | 9.08     | 6.66      | 9.42     | met     |
-| leak_offset          | 5 mV     | 0.31     | 1.10     | 0.12      | 0.21     | met     |
-| powerup_vin          | 300 mV   | 66.9     | 155.0    | 272.7     | -51.1    | met     |
-| rise_ratio (goal)    | 3        | 2.10     |          |           |          | met     |
+| scres_error          | 10 %     | 0.26     | 9.09     | 6.71      | 7.11     | met     |
+| leak_offset          | 5 mV     | 0.31     | 1.10     | 0.12      | 0.22     | met     |
+| powerup_vin          | 300 mV   | 67.0     | 155.2    | 272.7     | -51.3    | met     |
+| powerup_ramp_overshoot | 25 %   | 5.23     | 4.20     | 7.78      | 6.69     | met     |
+| rise_ratio (goal)    | 3        | 2.08     |          |           |          | met     |
 | hold_step_error, sampler | 2 mV | 1.00     | 1.06     |           | 1.08     | met     |
 | decision_time, sense_amp | 0.4 ns | 1.06   | 1.41     |           | 0.82     | pending |
 
@@ -209,36 +210,38 @@ Liberty corners and a 5 % derate (doc/config_logic.rst). The error budget
 ### 5.1 CPU time
 
 `.ci/run` prints the shell's CPU seconds at its end. The whole CI run of
-commit 48a7f12 took 17,385 s of user and 120 s of system CPU time (17,505 s)
-and 2423 s of wall time on 8 cores, against the budget of 12,000 s, so
-`ci_time` stays pending (doc/attempts/ci_time_attempt_4.rst). The longest
-single run was 447 s, within the 12 minutes. The table below gives each
-bench's run seconds, from its run folders (`python3 -m haadex.cputime
-build/signoff/rx/spec`), with eight runs side by side, so a run's seconds
-are a little over its CPU time.
+commit 74e31fa took 10,887 s of user and 71 s of system CPU time
+(10,958 s) and 1493 s of wall time on 8 cores with nothing else running,
+within the budget of 12,000 s. The run of commit 48a7f12, with four fewer
+power-up records, had printed 17,505 s; the difference was not run down.
+The longest single run was 290 s (step at typ), within the 12 minutes.
+The table below gives each bench's run seconds, from its run folders
+(`python3 -m haadex.cputime build/signoff/rx/spec`), with eight runs side
+by side, so a run's seconds are a little over its CPU time.
 
 | Bench | Runs | Seconds | Longest run |
 |-------|------|---------|-------------|
-| errors | 48 | 4611 | 447 |
-| sens | 10 | 2714 | 444 |
-| stability | 8 | 2229 | 292 |
-| step | 4 | 1694 | 433 |
-| powerup | 4 | 1637 | 415 |
-| latency | 8 | 1595 | 241 |
-| offset | 120 | 1576 | 17 |
-| kick | 3 | 1083 | 364 |
-| model | 7 | 406 | 148 |
-| leak | 4 | 399 | 104 |
-| scres | 4 | 367 | 104 |
-| noise | 4 | 110 | 28 |
-| sink_ac | 4 | 38 | 11 |
-| all ngspice runs | 228 | 18458 | |
+| errors | 48 | 2636 | 250 |
+| powerup | 8 | 2012 | 286 |
+| sens | 10 | 1594 | 243 |
+| stability | 8 | 1123 | 146 |
+| step | 4 | 985 | 290 |
+| latency | 8 | 928 | 128 |
+| offset | 120 | 917 | 10 |
+| kick | 3 | 631 | 213 |
+| model | 7 | 227 | 84 |
+| leak | 4 | 200 | 52 |
+| scres | 4 | 181 | 48 |
+| noise | 4 | 45 | 13 |
+| sink_ac | 4 | 22 | 7 |
+| all ngspice runs | 232 | 11502 | |
 
 The three planted faults of `rx.toml` took 149 s (the faults check),
 and the sampler and sense-amplifier
 configurations under a minute each. The sense amplifier's tail is drawn
 as 12 fingers of 8 um, so each extracted amplifier has 52 MOS devices
-rather than 104, which took the whole run from 25,016 to 17,505 CPU s.
+rather than 104, which took the whole run of that time from 25,016 to
+17,505 CPU s.
 
 ## 6 Layout
 
