@@ -27,6 +27,10 @@ power-up rows' figures (overshoot, settle and vin_over_vdd_mv) it prints
 over a clock period first reaches 90 % of the light. The 125 C crossings
 typ_hot_low (tt, 1.08 V), fast_hot_low (ff, 1.08 V) and slow_hot_high
 (ss, 1.32 V) are corners of ``runs/outside_ci.toml`` (doc/runs.rst).
+Every record simulates bias, phase_gen and dc_loop from their schematic
+netlists and the sampler and sense amplifiers from their drawn, extracted
+layout, as signoff prints for each run; no figure here comes from the
+model.
 
 The limits are the power-up rows': sink overshoot at most 25 % and the
 node's mean within 10 mV of vset by 3 us. vin_over_vdd_mv is judged by the
@@ -35,16 +39,17 @@ node's mean within 10 mV of vset by 3 us. vin_over_vdd_mv is judged by the
 2 Results
 =========
 
-The sweeps of sections 2.1 to 2.3 ran as three make commands, one after
-the other, after `make build`:
+The sweeps of sections 2.1 to 2.3 ran as up to three make commands, one
+after another (in the order below for 2.2 and 2.3, in the reverse order
+for 2.1), after `make build`:
 
     make -k -j8 -o build powerup-sweep SWEEP_CORNERS="slow_cold fast" SWEEP_RAMPS=... SWEEP_LIGHTS=...
     make -k -j8 -o build powerup-sweep SWEEP_CORNERS="typ_hot_low fast_hot_low slow_hot_high" SWEEP_RAMPS=... SWEEP_LIGHTS=...
     make -k -j8 -o build powerup-sweep
 
 with the ramps and lights named in each section, and the sweep of section
-2.4 as the two commands given there. Every record that was
-measured read back the light and the ramp it was given.
+2.4 as the two commands given there. Every record that was measured read
+back the light and the ramp it was given.
 
 2.1 Commit b947040
 ------------------
@@ -105,8 +110,9 @@ the node had not settled by 3 us.
 2.3 Commit 2b33f8b
 ------------------
 
-Attempt 2 (doc/attempts/powerup_ramp_attempt_2.rst): bgood charged through a 1 um by 8 um PMOS into 80 fF. The first two
-commands ran (slow_cold and fast with 10 ns, 100 ns and 1 us ramps; the
+Attempt 2 (doc/attempts/powerup_ramp_attempt_2.rst): bgood charged
+through a 1 um by 8 um PMOS into 80 fF. The first two commands ran
+(slow_cold and fast with 10 ns, 100 ns and 1 us ramps; the
 three crossings with 30 ns, 100 ns and 1 us ramps; 10, 20 and 150 uA
 each), and the sweep was stopped in the third. Every overshoot was met
 (at most 11.52 % at fast, 10 uA, 10 ns) and every settle figure (at most
@@ -128,19 +134,20 @@ records side by side on 8 cores:
     make -k -j8 -o build SWEEP_CORNERS="typ_hot_low fast_hot_low slow_hot_high slow_cold fast" \
         SWEEP_RAMPS="100n 1u" SWEEP_LIGHTS="10u 20u 150u" powerup-sweep/typ_hot_low_1u_10u ...
 
-the first naming the 48 default records (typ and slow, six ramps, four
-lights), the second the 1 us ramp with 10, 20 and 150 uA at the three crossings, slow_cold and
-fast, and typ_hot_low with 100 ns and 10 uA. The other ramps at the
-crossings, slow_cold and fast ran on commit 2b33f8b only (section 2.3),
+The first named 78 records, and make ran the 48 default ones (typ and
+slow, six ramps, four lights); the other 30 have no rule without the
+corner variables and did not run. The second ran the 1 us ramp with 10,
+20 and 150 uA at the three crossings, slow_cold and fast, and typ_hot_low
+with 100 ns and 10 uA. The other ramps at the crossings, slow_cold and fast ran on commit 2b33f8b only (section 2.3),
 whose guard differs in bgood's capacitor; the CI row
 ``powerup_ramp_overshoot`` runs 100 ns and 20 uA at the four corners on
 every commit.
 
 Every record was measured and met both rows. The largest overshoot was
 18.57 % at slow_cold with 10 uA and the 1 us ramp, against 6.75 % with
-80 fF; the next largest 9.44 % at fast, 10 uA, 1 us. The largest settle figure was
-4.70 mV at fast_hot_low, 150 uA, 1 us. vin rose at most 164.8 mV above
-vdd (slow, 150 uA, 10 ns). reach_ns ran from 600 ns (typ, 150 uA, 10 ns)
+80 fF; the next largest 9.44 % at fast, 10 uA, 1 us. The largest settle
+figure was 4.70 mV at fast_hot_low, 150 uA, 1 us. vin rose at most
+164.8 mV above vdd (slow, 150 uA, 10 ns). reach_ns ran from 600 ns (typ, 150 uA, 10 ns)
 to 1439 ns (slow_hot_high, 10 uA, 1 us): this guard releases the sink
 several hundred ns after the supply is up, where on commit b947040 the
 sink reached 90 % of the light 188 to 538 ns after the start with ramps
