@@ -315,8 +315,8 @@ and the node's mean after 3 us), and the 10 % mean step at 10 and 150 uA
 (``stability``), which shows the loop's phase margin as overshoot and its
 crossover as the 10 to 90 % rise. The figures are in section 5, and
 ``doc/plots/loop_step.png`` shows the sink following the 20 to 120 uA
-step at typ and slow. The common-level meter and ``haadex.loop`` refuse a record that is still
-moving at its end.
+step at typ and slow. The common-level meter and ``haadex.loop`` refuse
+a record that is still moving at its end.
 
 At power-up the supply, the bias current and the clock ramp together,
 with 10 to 150 uA of light from the start. The start-up guard holds floor
@@ -327,8 +327,9 @@ and 150 uA, 10 and 100 ns) and at the three 125 C crossings (10 and
 20 uA, 30 to 100 ns), with at most 14.8 % of overshoot (fast, 10 uA), and
 the sink reached 90 % of the light 188 to 538 ns after the start. With a
 1 us ramp the sink overshoots by up to 27.1 % at typ and 153 % at fast at
-10 uA, against 25 %, so power-up with ramps near 1 us is not met (signoff/pending). The row
-``powerup_ramp_overshoot`` runs a 100 ns ramp at 20 uA in CI.
+10 uA, against 25 %, so power-up with ramps near 1 us is not met
+(signoff/pending). The row ``powerup_ramp_overshoot`` runs a 100 ns ramp
+at 20 uA in CI.
 
 9 Power
 =======

@@ -24,5 +24,5 @@ operating point (gmin and source stepping failed, "Transient op failed,
 timestep too small"). The same deck with xmok3's gate back on ground
 found it. Why Newton fails was not found: a nodeset of bgood at vdd did
 not help, and an .ic on ctrl, zero and floor did, which the step deck
-does not use, since it starts from its own operating point. Not kept: the guard is that of commit
-b947040, and the 1 us ramps stay pending.
+does not use, since it starts from its own operating point. Not kept:
+the guard is that of commit b947040, and the 1 us ramps stay pending.
