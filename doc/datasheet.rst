@@ -138,7 +138,7 @@ The drawn cells' own rows are in section 10.
 5.1 Runs
 --------
 
-The table comes from the whole CI run of commit 74e31fa (``.ci/run`` in a
+The table comes from the whole CI run of commit 960870f (``.ci/run`` in a
 clean clone with an empty HOME, 8 cores), whose circuits, benches and code
 are those of this release, generated from its
 ``build/signoff/rx/spec/values.csv`` by ``python3 -m haadex.results``. The
@@ -379,7 +379,7 @@ C_vin 611 fF, hold gain 0.998, the in-circuit thresholds -4.35 and
 -4.84 mV and kicks of the two amplifiers, the LSB at three input levels,
 the loop's gain, zero and lag, and the noise. With the transistors' trim
 shift and its noise term off, the model's bisected sensitivity is 7.09 uA
-against the transistors' 9.0 uA in the CI run of commit 74e31fa, 21.2 %
+against the transistors' 9.0 uA in the CI run of commit 960870f, 21.2 %
 low, outside the 20 % of the specification's goal (section 13). Over 1e5
 bits a point, with the 4 mV offset and the noise term on, the model made no
 error at 4.5 uA and above on an earlier commit (``make model-ber``,

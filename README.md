@@ -65,7 +65,7 @@ The ports of the top level are listed below.
 
 ## 2 Results
 
-The figures below come from the whole CI run of commit 74e31fa on the
+The figures below come from the whole CI run of commit 960870f on the
 drawn and extracted core (`.ci/run` in a clean clone with an empty HOME,
 8 cores), whose circuits, benches and code are those of this tree. Corners
 are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss,
@@ -210,35 +210,34 @@ Liberty corners and a 5 % derate (doc/config_logic.rst). The error budget
 ### 5.1 CPU time
 
 `.ci/run` prints the shell's CPU seconds at its end. The whole CI run of
-commit 74e31fa took 10,887 s of user and 71 s of system CPU time
-(10,958 s) and 1493 s of wall time on 8 cores with nothing else running,
-within the budget of 12,000 s. The run of commit 48a7f12, with four fewer
-power-up records, had printed 17,505 s; the difference was not run down.
-The longest single run was 290 s (step at typ), within the 12 minutes.
-The table below gives each bench's run seconds, from its run folders
-(`python3 -m haadex.cputime build/signoff/rx/spec`), with eight runs side
-by side, so a run's seconds are a little over its CPU time.
+commit 960870f took 10,219 s of user and 65 s of system CPU time
+(10,284 s) and 1418 s of wall time on 8 cores, with no other run beside
+its benches, within the budget of 12,000 s. The run of commit 48a7f12,
+with four fewer power-up records, had printed 17,505 s; the difference
+was not run down. The longest single run was 257 s (powerup), within the
+12 minutes. The table below gives each bench's run seconds, from its run
+folders (`python3 -m haadex.cputime build/signoff/rx/spec`), with eight
+runs side by side, so a run's seconds are a little over its CPU time.
 
 | Bench | Runs | Seconds | Longest run |
 |-------|------|---------|-------------|
-| errors | 48 | 2636 | 250 |
-| powerup | 8 | 2012 | 286 |
-| sens | 10 | 1594 | 243 |
-| stability | 8 | 1123 | 146 |
-| step | 4 | 985 | 290 |
-| latency | 8 | 928 | 128 |
-| offset | 120 | 917 | 10 |
-| kick | 3 | 631 | 213 |
-| model | 7 | 227 | 84 |
-| leak | 4 | 200 | 52 |
-| scres | 4 | 181 | 48 |
-| noise | 4 | 45 | 13 |
-| sink_ac | 4 | 22 | 7 |
-| all ngspice runs | 232 | 11502 | |
+| errors | 48 | 2499 | 239 |
+| powerup | 8 | 1837 | 257 |
+| sens | 10 | 1520 | 235 |
+| stability | 8 | 1044 | 135 |
+| latency | 8 | 895 | 136 |
+| step | 4 | 866 | 250 |
+| offset | 120 | 852 | 9 |
+| kick | 3 | 580 | 197 |
+| model | 7 | 212 | 77 |
+| leak | 4 | 198 | 51 |
+| scres | 4 | 178 | 47 |
+| noise | 4 | 44 | 12 |
+| sink_ac | 4 | 19 | 6 |
+| all ngspice runs | 232 | 10746 | |
 
-The three planted faults of `rx.toml` took 149 s (the faults check),
-and the sampler and sense-amplifier
-configurations under a minute each. The sense amplifier's tail is drawn
+The three planted faults of `rx.toml` took 106 s (the faults check),
+and the sampler and sense-amplifier configurations under a minute each. The sense amplifier's tail is drawn
 as 12 fingers of 8 um, so each extracted amplifier has 52 MOS devices
 rather than 104, which took the whole run of that time from 25,016 to
 17,505 CPU s.
