@@ -11,8 +11,12 @@ the plan was changed as stated. This table keeps each finding's failing case,
 its fix and the test or run of this project that covers it. A second set of
 cases (R2-1 and R2-2), also found by reading the plan, was run against the
 first transistor-level receiver. Findings DR-12 to DR-21 come from the
-review of that first receiver, DR-22 to DR-28 from the review of the
-revised plan, and DR-29 from a power-up sweep at 125 C.
+review of that first receiver, and DR-22 to DR-28 from the review of the
+revised plan. P-1 is a finding of the project's own power-up sweep at
+125 C. Findings DR-29 to DR-40 come from the review of the drawn core
+(whole CI run of commit 15f9548) and of the revised plan after it; no
+change has been made for them yet, and section 3 lists them with the test
+that the review names.
 
 2 Findings
 ==========
@@ -228,10 +232,9 @@ in the README's results table, which names the run that made them.
      - serious
      - A budget of 12,000 CPU seconds and 12 minutes a run.
      - The README's CPU table and the shell's CPU seconds printed at the
-       end of .ci/run (``ci_time`` in signoff/pending until a whole run
-       on a clean clone shows the budget). The whole CI run of commit
-       48a7f12 took 17,505 CPU s, with no run over 447 s
-       (doc/attempts/ci_time_attempt_4.rst).
+       end of .ci/run. The whole CI run of commit 960870f on a clean
+       clone took 10,284 CPU s, with no run over 257 s (README 5.1);
+       the attempts of the earlier runs are in doc/attempts (ci_time).
    * - DR-20
      - The up clamp holds vin at 1.34 V with a 1.08 V supply at power-up.
      - minor
@@ -316,10 +319,95 @@ in the README's results table, which names the run that made them.
        into the control node stays under a tenth of the OTA's range.
      - Row ``leak_offset`` at every corner; the ff, 1.08 V, 125 C crossing
        in doc/crossings.rst (4.39 mV).
-   * - DR-29
+   * - P-1
      - At 125 C with 70 to 120 ns supply ramps the start-up guard never
        engaged; the sink overshot three to six times.
      - serious
      - Cc onto bok; fb held with floor; 1 us ramps pending.
      - Row ``powerup_ramp_overshoot``; ``make powerup-sweep``
        (doc/powerup_sweep.rst).
+
+3 Open findings
+===============
+
+The findings of the review of the drawn core and of the revised plan after
+it. None has a change in the design or the benches yet; the last column
+names the test that the review asks for, and what of it runs today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Id
+     - Failing case
+     - Severity
+     - Test named by the review; today
+   * - DR-29
+     - The noise bench holds ``ctrl`` and leaves out the loop filter's
+       noise.
+     - serious
+     - The noise bench prints the sink term with ``ctrl`` held and free;
+       today it holds ``ctrl`` only.
+   * - DR-30
+     - The sink path is about five times noisier than its devices'
+       channel and shot noise.
+     - serious
+     - The noise bench's sink term at every corner; not yet run with
+       ``ctrl`` free.
+   * - DR-31
+     - The shift converted with the smallest LSB overshoots by up to 37 %
+       at the top of the swing.
+     - serious
+     - The offset bench's LSB at 0.72, 0.85 and 0.98 V; the errors and
+       sens benches do not yet print the shift at the three levels.
+   * - DR-32
+     - The deciding amplifier kicks its own floating hold nodes by about
+       4 mV.
+     - serious
+     - Rows ``kick_step_spread`` and ``kick_threshold_shift``, both in
+       signoff/pending; the held-difference gain is not yet printed.
+   * - DR-33
+     - The other hold node starts tracking before a marginal decision
+       ends.
+     - serious
+     - ``kick_threshold_shift`` at fast, ``decision_time`` and
+       ``errors_8u`` at fast, all in signoff/pending.
+   * - DR-34
+     - CI took 17,505 CPU s, and its time-outs fail beside other load.
+     - serious
+     - The README's CPU table from one whole run: 10,284 CPU s for
+       commit 960870f. The sens bench still runs three records at once
+       whatever the machine's cores; time-outs on 2 cores beside the rest
+       of CI are not shown.
+   * - DR-35
+     - Each amplifier meets the adverse shift in one direction only.
+     - serious
+     - Counts by amplifier and direction in the errors and sens records;
+       the benches run one assignment today.
+   * - DR-36
+     - A self-timed track edge takes its time from the tracking window.
+     - serious
+     - The hold node's settling at slow_cold; the core has no self-timed
+       track edge.
+   * - DR-37
+     - Charge shared at reconnection is in no budget term.
+     - serious
+     - The errors bench's smallest held step of a run, the budget's step
+       term and ``model_error_pct`` (pending); not yet printed.
+   * - DR-38
+     - Bias filters well below the crossover break power-up.
+     - serious
+     - ``powerup_settle`` and ``powerup_overshoot`` at every corner, met;
+       the filters of bias.sp have their poles near 0.2 and 0.5 GHz,
+       so no filter below the crossover is in yet.
+   * - DR-39
+     - One assignment per mean leaves an amplifier's worse direction
+       untested at one mean.
+     - serious
+     - Counts by amplifier and direction at each mean; as DR-35.
+   * - DR-40
+     - The CPU budget rested on a solver tolerance that had moved held
+       steps by 1.4 mV.
+     - serious
+     - The README's CPU table from one whole run, as DR-34; the decision
+       benches keep reltol=1e-4.
