@@ -321,15 +321,16 @@ a record that is still moving at its end.
 At power-up the supply, the bias current and the clock ramp together,
 with 10 to 150 uA of light from the start. The start-up guard holds floor
 down and the sink off until the bias is up. With ramps of 10 to 150 ns
-the power-up sweep of commit b947040 (doc/powerup_sweep.rst 2.1) met both
-power-up rows at typ and slow (10 to 150 uA), at slow_cold and fast (10
-and 150 uA, 10 and 100 ns) and at the three 125 C crossings (10 and
-20 uA, 30 to 100 ns), with at most 14.8 % of overshoot (fast, 10 uA), and
-the sink reached 90 % of the light 188 to 538 ns after the start. With a
-1 us ramp the sink overshoots by up to 27.1 % at typ and 153 % at fast at
-10 uA, against 25 %, so power-up with ramps near 1 us is not met
-(signoff/pending). The row ``powerup_ramp_overshoot`` runs a 100 ns ramp
-at 20 uA in CI.
+the power-up sweep of commit 960870f (doc/powerup_sweep.rst section 2)
+met both power-up rows at typ and slow (10 to 150 uA), at slow_cold and
+fast (10, 20 and 150 uA, 10 and 100 ns) and at the three 125 C crossings
+(10, 20 and 150 uA, 30 to 100 ns), with at most 14.8 % of overshoot
+(fast, 10 uA) and 3.96 mV of settle, and the sink reached 90 % of the
+light 188 to 538 ns after the start. With a 1 us ramp the sink overshoots
+by up to 27.1 % at typ and 153 % at fast at 10 uA, against 25 %, and at
+ff, 1.08 V, 125 C with 150 uA the node is still moving at 3 us, so
+power-up with ramps near 1 us is not met (signoff/pending). The row
+``powerup_ramp_overshoot`` runs a 100 ns ramp at 20 uA in CI.
 
 9 Power
 =======
@@ -464,7 +465,8 @@ reason, and where three attempts have been recorded they are in
        attempts (decision_time_attempt_1 to 3).
    * - powerup_slow_ramp
      - With a 1 us supply ramp the sink overshoots 27.1 % at typ and 153 %
-       at fast at 10 uA, against 25 %. Three attempts
+       at fast at 10 uA, against 25 %, and at ff, 1.08 V, 125 C and
+       150 uA the node is still moving at 3 us. Three attempts
        (powerup_ramp_attempt_1 to 3).
 
 The worst-seed run of the whole receiver (``make worst-seed``, doc/runs.rst

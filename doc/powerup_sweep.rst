@@ -39,122 +39,43 @@ node's mean within 10 mV of vset by 3 us. vin_over_vdd_mv is judged by the
 2 Results
 =========
 
-The sweeps of sections 2.1 to 2.3 ran as up to three make commands, one
-after another (in the order below for 2.2 and 2.3, in the reverse order
-for 2.1), after `make build`:
+The sweep ran on commit 960870f, whose start-up guard is that of commit
+b947040 (Cc onto bok, fb held with floor;
+doc/failures/powerup_guard_slow_ramp.rst), as three make commands, one
+after another, after `make build`::
 
-    make -k -j8 -o build powerup-sweep SWEEP_CORNERS="slow_cold fast" SWEEP_RAMPS=... SWEEP_LIGHTS=...
-    make -k -j8 -o build powerup-sweep SWEEP_CORNERS="typ_hot_low fast_hot_low slow_hot_high" SWEEP_RAMPS=... SWEEP_LIGHTS=...
     make -k -j8 -o build powerup-sweep
+    make -k -j8 -o build powerup-sweep SWEEP_CORNERS="slow_cold fast" \
+        SWEEP_RAMPS="10n 100n 1u" SWEEP_LIGHTS="10u 20u 150u"
+    make -k -j8 -o build powerup-sweep SWEEP_CORNERS="typ_hot_low fast_hot_low slow_hot_high" \
+        SWEEP_RAMPS="30n 70n 100n 1u" SWEEP_LIGHTS="10u 20u 150u"
 
-with the ramps and lights named in each section, and the sweep of section
-2.4 as the two commands given there. Every record that was measured read
-back the light and the ramp it was given.
+102 records ran: typ and slow with six ramps and four lights, slow_cold
+and fast with three ramps and three lights, and the three crossings with
+four ramps and three lights. 101 were measured, and each read back the
+light and the ramp it was given. ``haadex.post`` refused one, fast_hot_low
+with the 1 us ramp and 150 uA: vin's period means spanned 1.12 mV over
+the last 25 periods, against 1 mV. In that record vin's 2 ns mean was
+about 11 mV above vset at 2.5 us and about 6 mV at 2.95 us, still falling,
+so the meter takes no settle figure from it and the row is not shown met
+there.
 
-2.1 Commit b947040
-------------------
+Every ramp of 10 to 150 ns met both rows at every corner and crossing:
+at most 14.76 % of overshoot (fast, 10 uA, 10 ns) and 3.96 mV of settle
+(fast_hot_low, 20 uA, 100 ns). The sink reached 90 % of the light 188 ns
+(fast, 150 uA, 10 ns) to 538 ns (slow, 10 uA, 150 ns) after the start.
+vin rose at most 298.96 mV above vdd (slow_cold, 150 uA, 10 ns), 229.7 mV
+at 20 uA there; the ``powerup_vin`` row judges 80 uA only.
 
-The start-up guard of this tree, repaired for 125 C (Cc onto bok, fb held
-with floor; doc/failures/powerup_guard_slow_ramp.rst). slow_cold and fast ran
-10 and 150 uA with 10 ns, 100 ns and 1 us ramps, the crossings 10 and
-20 uA with 30, 70 and 100 ns ramps.
+The 1 us ramp fails the overshoot at typ with 10 uA (27.09 %) and at fast
+with 10 and 20 uA (153.45 and 59.67 %), and the settle at fast_hot_low
+with 150 uA; it meets both rows at slow, slow_cold (at most 21.94 %),
+typ_hot_low and slow_hot_high (at most 21.58 %). The loop is released
+during the ramp (doc/failures/powerup_release_during_ramp.rst); there the
+sink reached 90 % of the light 549 to 1155 ns after the start.
+Each cell below gives the overshoot and the settle figure.
 
-Every ramp of 10 to 150 ns met both rows at every corner and crossing.
-The largest overshoots there were 14.8 % at fast (10 uA, 10 ns), 9.7 % at
-typ, 8.9 % at slow_hot_high, 7.5 % at slow and 7.0 % at slow_cold, all at
-10 uA, and the largest settle figure 3.96 mV at fast_hot_low. The 1 us
-ramp failed at three corners (doc/failures/powerup_release_during_ramp.rst):
-
-.. list-table:: Overshoot with the 1 us ramp, commit b947040
-   :header-rows: 1
-
-   * - Corner
-     - 10 uA
-     - 20 uA
-     - 80 uA
-     - 150 uA
-   * - typ
-     - 27.09 %
-     - 16.80 %
-     - 3.82 %
-     - 1.60 %
-   * - slow
-     - 9.45 %
-     - 6.75 %
-     - 1.00 %
-     - 0.42 %
-   * - slow_cold
-     - 21.94 %
-     -
-     -
-     - 1.15 %
-   * - fast
-     - 153.45 %
-     -
-     -
-     - 6.20 %
-
-2.2 Commit dbcffa1
-------------------
-
-Attempt 1 on the 1 us ramps (doc/attempts/powerup_ramp_attempt_1.rst):
-bgood charged from the bias through a 0.15 um by 1.2 um PMOS into 100 fF.
-Only the first command ran (slow_cold and fast; 10 ns, 100 ns and 1 us;
-10, 20 and 150 uA), and the sweep was stopped after it. Every overshoot
-was met (at most 14.85 % at fast, 10 uA, 10 ns), but at slow_cold the loop
-was released 1.05 to 1.52 us after the start (reach_ns), and with the 1 us
-ramp at 10 and 150 uA ``haadex.post`` refused the records: vin's period
-means spanned 1.14 and 4.09 mV over the last 25 periods, against 1 mV, so
-the node had not settled by 3 us.
-
-2.3 Commit 2b33f8b
-------------------
-
-Attempt 2 (doc/attempts/powerup_ramp_attempt_2.rst): bgood charged
-through a 1 um by 8 um PMOS into 80 fF. The first two commands ran
-(slow_cold and fast with 10 ns, 100 ns and 1 us ramps; the
-three crossings with 30 ns, 100 ns and 1 us ramps; 10, 20 and 150 uA
-each), and the sweep was stopped in the third. Every overshoot was met
-(at most 11.52 % at fast, 10 uA, 10 ns) and every settle figure (at most
-3.86 mV at fast_hot_low, 150 uA, 1 us), but at fast_hot_low with the 1 us
-ramp and 10 uA ``haadex.post`` refused the record: vin's period means
-spanned 1.12 mV over the last 25 periods. The loop was released near
-1.3 us there, and its tail at 10 uA and 125 C was 41 mV above vset at
-1.5 us and 2.5 mV at 3 us, still closing.
-
-2.4 Commit 0a70d37
-------------------
-
-Attempt 3 (doc/attempts/powerup_ramp_attempt_3.rst): bgood charged
-through the 1 um by 8 um PMOS into 65 fF. It was not kept, because it
-broke the step deck's operating point at typ. Two commands ran 64
-records side by side on 8 cores:
-
-    make -k -j8 -o build powerup-sweep/typ_10n_10u ... powerup-sweep/slow_1u_150u
-    make -k -j8 -o build SWEEP_CORNERS="typ_hot_low fast_hot_low slow_hot_high slow_cold fast" \
-        SWEEP_RAMPS="100n 1u" SWEEP_LIGHTS="10u 20u 150u" powerup-sweep/typ_hot_low_1u_10u ...
-
-The first named 78 records, and make ran the 48 default ones (typ and
-slow, six ramps, four lights); the other 30 have no rule without the
-corner variables and did not run. The second ran the 1 us ramp with 10,
-20 and 150 uA at the three crossings, slow_cold and fast, and typ_hot_low
-with 100 ns and 10 uA. The other ramps at the crossings, slow_cold and fast ran on commit 2b33f8b only (section 2.3),
-whose guard differs in bgood's capacitor; the CI row
-``powerup_ramp_overshoot`` runs 100 ns and 20 uA at the four corners on
-every commit.
-
-Every record was measured and met both rows. The largest overshoot was
-18.57 % at slow_cold with 10 uA and the 1 us ramp, against 6.75 % with
-80 fF; the next largest 9.44 % at fast, 10 uA, 1 us. The largest settle
-figure was 4.70 mV at fast_hot_low, 150 uA, 1 us. vin rose at most
-164.8 mV above vdd (slow, 150 uA, 10 ns). reach_ns ran from 600 ns (typ, 150 uA, 10 ns)
-to 1439 ns (slow_hot_high, 10 uA, 1 us): this guard releases the sink
-several hundred ns after the supply is up, where on commit b947040 the
-sink reached 90 % of the light 188 to 538 ns after the start with ramps
-of 10 to 150 ns. Each cell below gives the overshoot and the settle
-figure.
-
-.. list-table:: typ: overshoot and settle, commit 0a70d37
+.. list-table:: typ: overshoot and settle, commit 960870f
    :header-rows: 1
 
    * - Ramp
@@ -163,37 +84,37 @@ figure.
      - 80 uA
      - 150 uA
    * - 10 ns
-     - 8.10 %, 0.36 mV
-     - 3.06 %, 0.35 mV
-     - 0.62 %, 0.33 mV
-     - 0.31 %, 0.26 mV
+     - 9.33 %, 0.30 mV
+     - 4.30 %, 0.30 mV
+     - 0.91 %, 0.31 mV
+     - 0.45 %, 0.29 mV
    * - 30 ns
-     - 8.08 %, 0.36 mV
-     - 3.06 %, 0.35 mV
-     - 0.62 %, 0.33 mV
-     - 0.31 %, 0.26 mV
+     - 9.23 %, 0.30 mV
+     - 4.49 %, 0.30 mV
+     - 0.91 %, 0.31 mV
+     - 0.45 %, 0.29 mV
    * - 70 ns
-     - 8.11 %, 0.36 mV
-     - 3.06 %, 0.36 mV
-     - 0.62 %, 0.33 mV
-     - 0.31 %, 0.26 mV
+     - 9.64 %, 0.30 mV
+     - 4.77 %, 0.30 mV
+     - 0.90 %, 0.31 mV
+     - 0.45 %, 0.29 mV
    * - 100 ns
-     - 8.11 %, 0.36 mV
-     - 3.06 %, 0.36 mV
-     - 0.62 %, 0.33 mV
-     - 0.31 %, 0.26 mV
+     - 9.68 %, 0.30 mV
+     - 5.23 %, 0.30 mV
+     - 0.90 %, 0.31 mV
+     - 0.45 %, 0.30 mV
    * - 150 ns
-     - 8.11 %, 0.37 mV
-     - 3.05 %, 0.36 mV
-     - 0.62 %, 0.33 mV
-     - 0.31 %, 0.25 mV
+     - 9.31 %, 0.30 mV
+     - 5.91 %, 0.30 mV
+     - 0.92 %, 0.31 mV
+     - 0.44 %, 0.30 mV
    * - 1 us
-     - 7.95 %, 0.48 mV
-     - 2.95 %, 0.41 mV
-     - 1.17 %, 0.33 mV
-     - 0.71 %, 0.25 mV
+     - 27.09 %, 0.25 mV
+     - 16.80 %, 0.28 mV
+     - 3.82 %, 0.12 mV
+     - 1.60 %, 0.15 mV
 
-.. list-table:: slow: overshoot and settle, commit 0a70d37
+.. list-table:: slow: overshoot and settle, commit 960870f
    :header-rows: 1
 
    * - Ramp
@@ -202,96 +123,155 @@ figure.
      - 80 uA
      - 150 uA
    * - 10 ns
-     - 2.57 %, 1.05 mV
-     - 0.89 %, 0.93 mV
-     - 0.17 %, 0.51 mV
-     - 0.09 %, 0.02 mV
+     - 4.90 %, 1.08 mV
+     - 3.59 %, 1.06 mV
+     - 0.38 %, 0.85 mV
+     - 0.13 %, 0.48 mV
    * - 30 ns
-     - 2.57 %, 1.05 mV
-     - 0.89 %, 0.93 mV
-     - 0.17 %, 0.50 mV
-     - 0.09 %, 0.04 mV
+     - 5.11 %, 1.08 mV
+     - 3.73 %, 1.06 mV
+     - 0.40 %, 0.86 mV
+     - 0.13 %, 0.47 mV
    * - 70 ns
-     - 2.55 %, 1.04 mV
-     - 0.89 %, 0.92 mV
-     - 0.17 %, 0.47 mV
-     - 0.09 %, 0.08 mV
+     - 5.88 %, 1.08 mV
+     - 4.06 %, 1.06 mV
+     - 0.43 %, 0.87 mV
+     - 0.13 %, 0.45 mV
    * - 100 ns
-     - 2.54 %, 1.04 mV
-     - 0.88 %, 0.91 mV
-     - 0.17 %, 0.45 mV
-     - 0.09 %, 0.11 mV
+     - 6.42 %, 1.08 mV
+     - 4.20 %, 1.07 mV
+     - 0.49 %, 0.88 mV
+     - 0.14 %, 0.44 mV
    * - 150 ns
-     - 2.53 %, 1.04 mV
-     - 0.88 %, 0.90 mV
-     - 0.16 %, 0.43 mV
-     - 0.09 %, 0.16 mV
+     - 7.46 %, 1.09 mV
+     - 4.45 %, 1.08 mV
+     - 0.60 %, 0.91 mV
+     - 0.14 %, 0.43 mV
    * - 1 us
-     - 2.47 %, 0.76 mV
-     - 0.79 %, 0.36 mV
-     - 0.60 %, 0.07 mV
-     - 0.20 %, 1.40 mV
+     - 9.45 %, 1.48 mV
+     - 6.75 %, 1.56 mV
+     - 1.00 %, 1.84 mV
+     - 0.42 %, 1.55 mV
 
-.. list-table:: slow_cold: overshoot and settle, commit 0a70d37
+.. list-table:: slow_cold: overshoot and settle, commit 960870f
    :header-rows: 1
 
    * - Ramp
      - 10 uA
      - 20 uA
      - 150 uA
-   * - 1 us
-     - 18.57 %, 0.43 mV
-     - 6.48 %, 0.28 mV
-     - 1.08 %, 0.13 mV
-
-.. list-table:: fast: overshoot and settle, commit 0a70d37
-   :header-rows: 1
-
-   * - Ramp
-     - 10 uA
-     - 20 uA
-     - 150 uA
-   * - 1 us
-     - 9.44 %, 0.34 mV
-     - 6.52 %, 0.33 mV
-     - 1.40 %, 0.29 mV
-
-.. list-table:: typ_hot_low: overshoot and settle, commit 0a70d37
-   :header-rows: 1
-
-   * - Ramp
-     - 10 uA
-     - 20 uA
-     - 150 uA
+   * - 10 ns
+     - 6.98 %, 0.26 mV
+     - 6.14 %, 0.24 mV
+     - 0.32 %, 0.06 mV
    * - 100 ns
-     - 2.58 %, 1.69 mV
-     -
-     -
+     - 6.94 %, 0.27 mV
+     - 7.78 %, 0.25 mV
+     - 0.31 %, 0.04 mV
    * - 1 us
-     - 2.60 %, 1.77 mV
-     - 0.80 %, 1.38 mV
-     - 0.28 %, 0.57 mV
+     - 21.94 %, 0.52 mV
+     - 17.38 %, 0.59 mV
+     - 1.15 %, 0.40 mV
 
-.. list-table:: fast_hot_low: overshoot and settle, commit 0a70d37
+.. list-table:: fast: overshoot and settle, commit 960870f
    :header-rows: 1
 
    * - Ramp
      - 10 uA
      - 20 uA
      - 150 uA
+   * - 10 ns
+     - 14.76 %, 0.29 mV
+     - 6.75 %, 0.41 mV
+     - 0.70 %, 0.37 mV
+   * - 100 ns
+     - 14.68 %, 0.31 mV
+     - 6.69 %, 0.24 mV
+     - 0.70 %, 0.03 mV
    * - 1 us
-     - 0.24 %, 1.22 mV
-     - 0.13 %, 0.18 mV
-     - 0.37 %, 4.70 mV
+     - 153.45 %, 0.25 mV
+     - 59.67 %, 0.39 mV
+     - 6.20 %, 0.34 mV
 
-.. list-table:: slow_hot_high: overshoot and settle, commit 0a70d37
+.. list-table:: typ_hot_low: overshoot and settle, commit 960870f
    :header-rows: 1
 
    * - Ramp
      - 10 uA
      - 20 uA
      - 150 uA
+   * - 30 ns
+     - 3.60 %, 1.67 mV
+     - 2.39 %, 1.63 mV
+     - 0.12 %, 1.16 mV
+   * - 70 ns
+     - 3.72 %, 1.68 mV
+     - 2.63 %, 1.64 mV
+     - 0.12 %, 1.15 mV
+   * - 100 ns
+     - 3.92 %, 1.68 mV
+     - 2.84 %, 1.64 mV
+     - 0.12 %, 1.15 mV
    * - 1 us
-     - 3.26 %, 1.21 mV
-     - 1.53 %, 1.01 mV
-     - 0.12 %, 1.17 mV
+     - 9.43 %, 1.65 mV
+     - 6.77 %, 1.41 mV
+     - 0.14 %, 1.09 mV
+
+.. list-table:: fast_hot_low: overshoot and settle, commit 960870f
+   :header-rows: 1
+
+   * - Ramp
+     - 10 uA
+     - 20 uA
+     - 150 uA
+   * - 30 ns
+     - 0.24 %, 3.48 mV
+     - 0.19 %, 3.92 mV
+     - 0.04 %, 1.53 mV
+   * - 70 ns
+     - 0.24 %, 3.44 mV
+     - 0.19 %, 3.93 mV
+     - 0.04 %, 1.47 mV
+   * - 100 ns
+     - 0.24 %, 3.41 mV
+     - 0.20 %, 3.96 mV
+     - 0.04 %, 1.43 mV
+   * - 1 us
+     - 0.23 %, 0.11 mV
+     - 0.13 %, 1.73 mV
+     - refused
+
+.. list-table:: slow_hot_high: overshoot and settle, commit 960870f
+   :header-rows: 1
+
+   * - Ramp
+     - 10 uA
+     - 20 uA
+     - 150 uA
+   * - 30 ns
+     - 7.40 %, 1.45 mV
+     - 3.84 %, 1.40 mV
+     - 0.23 %, 0.97 mV
+   * - 70 ns
+     - 8.19 %, 1.45 mV
+     - 4.19 %, 1.40 mV
+     - 0.23 %, 0.96 mV
+   * - 100 ns
+     - 8.90 %, 1.45 mV
+     - 4.52 %, 1.40 mV
+     - 0.22 %, 0.96 mV
+   * - 1 us
+     - 21.58 %, 1.29 mV
+     - 12.60 %, 1.09 mV
+     - 0.37 %, 0.95 mV
+
+3 Attempts on the 1 us ramp
+===========================
+
+Three attempts charged bgood from the bias, so that the release would
+follow the supply's ramp (commits dbcffa1, 2b33f8b and 0a70d37,
+doc/attempts/powerup_ramp_attempt_1 to 3). Each met the overshoot with
+every ramp it ran, but the first two left the node unsettled at 3 us at
+slow_cold and at fast_hot_low, and the third lost the step deck's
+operating point at typ. None was kept; each note gives its sweep's
+commands and figures.

@@ -24,9 +24,12 @@ supply, so bgood would reach the release only after a 1 us ramp.
 
 Records of the powerup deck with the internal nodes saved (typ, slow,
 slow_cold and fast at 10 uA with the 1 us ramp): 9.8 % (120 fF),
-3.4 %, 6.9 % and 14.3 %. Then `make powerup-sweep` at slow_cold and fast
-(doc/powerup_sweep.rst 2.2): every overshoot met, at most 14.85 %, but
-the device gave 0.10 to 0.22 uA over the corners, the release came at
-about 1.4 us at slow_cold, and the records with the 1 us ramp at 10 and
-150 uA were refused as unsettled at 3 us (vin's period means spanning
-1.14 and 4.09 mV over the last 25 periods). Not kept.
+3.4 %, 6.9 % and 14.3 %. Then `make -k -j8 -o build powerup-sweep
+SWEEP_CORNERS="slow_cold fast" SWEEP_RAMPS="10n 100n 1u" SWEEP_LIGHTS="10u
+20u 150u"` (the sweep was stopped after it): every overshoot met, at most
+14.85 % at fast, 10 uA, 10 ns, but the device gave 0.10 to 0.22 uA over
+the corners, the loop was released 1.05 to 1.52 us after the start at
+slow_cold (reach_ns), and ``haadex.post`` refused the records with the
+1 us ramp at 10 and 150 uA there as unsettled at 3 us (vin's period means
+spanning 1.14 and 4.09 mV over the last 25 periods, against 1 mV). Not
+kept.

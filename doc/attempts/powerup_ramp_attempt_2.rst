@@ -19,8 +19,14 @@ At the unit's width the DC operating points gave 0.136 to 0.147 uA at tt
 
 `signoff sim runs/outside_ci.toml powerup_sweep` with the 1 us ramp:
 slow_cold 10 uA 6.75 %, 150 uA 0.91 %, typ 10 uA 7.39 %, 20 uA 3.54 %,
-slow 10 uA 2.20 %, fast 10 uA 11.2 %. `make powerup-sweep` at slow_cold,
-fast and the three 125 C crossings (doc/powerup_sweep.rst 2.3): every
-overshoot met, at most 11.52 %, but at ff, 1.08 V, 125 C with the 1 us
-ramp and 10 uA the record was refused as unsettled at 3 us (1.12 mV over
-the last 25 periods; release near 1.3 us). Not kept.
+slow 10 uA 2.20 %, fast 10 uA 11.2 %. Then `make powerup-sweep` at
+slow_cold and fast (10 ns, 100 ns and 1 us ramps) and at the three 125 C
+crossings (30 ns, 100 ns and 1 us ramps), 10, 20 and 150 uA each, as two
+make commands with the corners, ramps and lights given; the default sweep
+of typ and slow was stopped. Every overshoot was met (at most 11.52 % at
+fast, 10 uA, 10 ns) and every settle figure measured (at most 3.86 mV at
+fast_hot_low, 150 uA, 1 us), but at ff, 1.08 V, 125 C with the 1 us ramp
+and 10 uA ``haadex.post`` refused the record as unsettled at 3 us (vin's
+period means spanning 1.12 mV over the last 25 periods): the loop was
+released near 1.3 us, and its tail at 10 uA was 41 mV above vset at 1.5 us
+and 2.5 mV at 3 us, still closing. Not kept.

@@ -43,7 +43,7 @@ fb hold left 310 % at tt, 1.08 V and 125 C. The fb hold alone left 309 %.
 `signoff sim signoff/rx.toml powerup --corner C` on commit b947040 gave
 powerup_ramp_overshoot (20 uA, 100 ns) of 5.23 % at typ, 4.20 % at slow,
 7.78 % at slow_cold and 6.69 % at fast, with powerup_vin 272.7 mV at
-slow_cold as before. The power-up sweep of that commit
-(doc/powerup_sweep.rst) passed every ramp of 10 to 150 ns at every corner
-and crossing that it ran; its 1 us ramps failed for another cause
+slow_cold as before. The power-up sweep of this guard (run on commit
+960870f, doc/powerup_sweep.rst) passed every ramp of 10 to 150 ns at every
+corner and crossing that it ran; its 1 us ramps failed for another cause
 (doc/failures/powerup_release_during_ramp.rst).

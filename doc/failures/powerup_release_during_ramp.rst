@@ -4,10 +4,11 @@ Loop released during a 1 us supply ramp
 1 Failure
 ---------
 
-The power-up sweep of commit b947040 (doc/powerup_sweep.rst) passed every
-ramp of 10 to 150 ns, but with the 1 us ramp of supply, bias and clock the
-sink overshot by 27.1 % at typ and 10 uA, 16.8 % at typ and 20 uA, 21.9 %
-at slow_cold and 10 uA and 153 % at fast and 10 uA (limit 25 %). Commit
+The power-up sweep of the guard of commit b947040 (run on commit 960870f,
+doc/powerup_sweep.rst) passed every ramp of 10 to 150 ns, but with the
+1 us ramp of supply, bias and clock the sink overshot by 27.1 % at typ and
+10 uA and by 153 and 59.7 % at fast and 10 and 20 uA (limit 25 %), and at
+ff, 1.08 V, 125 C with 150 uA the node was still moving at 3 us. Commit
 b36442c, before the start-up guard's repair for 125 C, gave 29.5 % at typ
 and 10 uA (`signoff sim runs/outside_ci.toml powerup_sweep --corner typ
 --at tramp=1u --at imean=10u`).
@@ -36,5 +37,5 @@ b947040, and the 1 us ramps stay in signoff/pending.
 4 Runs
 ------
 
-The power-up sweeps of commit b947040 and of the three attempts are in
-doc/powerup_sweep.rst.
+The power-up sweep of this guard is in doc/powerup_sweep.rst, and the
+sweeps of the three attempts are in their notes.
