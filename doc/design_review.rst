@@ -232,9 +232,10 @@ in the README's results table, which names the run that made them.
      - serious
      - A budget of 12,000 CPU seconds and 12 minutes a run.
      - The README's CPU table and the shell's CPU seconds printed at the
-       end of .ci/run. The whole CI run of commit 960870f on a clean
-       clone took 10,284 CPU s, with no run over 257 s (README 5.1);
-       the attempts of the earlier runs are in doc/attempts (ci_time).
+       end of .ci/run. The whole CI runs of commits 960870f and 145121b
+       on a clean clone, on the same circuits and benches, took 10,284
+       and 11,796 CPU s, with no run over 303 s (README 5.1); the
+       attempts of the earlier runs are in doc/attempts (ci_time).
    * - DR-20
      - The up clamp holds vin at 1.34 V with a 1.08 V supply at power-up.
      - minor
@@ -375,8 +376,8 @@ names the test that the review asks for, and what of it runs today.
    * - DR-34
      - CI took 17,505 CPU s, and its time-outs fail beside other load.
      - serious
-     - The README's CPU table from one whole run: 10,284 CPU s for
-       commit 960870f. The sens bench still runs three records at once
+     - The README's CPU table from one whole run: 11,796 CPU s for
+       commit 145121b (10,284 s for 960870f). The sens bench still runs three records at once
        whatever the machine's cores; time-outs on 2 cores beside the rest
        of CI are not shown.
    * - DR-35

@@ -210,33 +210,36 @@ Liberty corners and a 5 % derate (doc/config_logic.rst). The error budget
 ### 5.1 CPU time
 
 `.ci/run` prints the shell's CPU seconds at its end. The whole CI run of
-commit 960870f took 10,219 s of user and 65 s of system CPU time
-(10,284 s) and 1418 s of wall time on 8 cores, with no other run beside
-its benches, within the budget of 12,000 s. The run of commit 48a7f12,
-with four fewer power-up records, had printed 17,505 s; the difference
-was not run down. The longest single run was 257 s (powerup), within the
-12 minutes. The table below gives each bench's run seconds, from its run
+commit 145121b took 11,719 s of user and 77 s of system CPU time
+(11,796 s) and 1602 s of wall time on 8 cores, with nothing else started
+on the machine, within the budget of 12,000 s; the run of commit 960870f,
+on the same circuits, benches and code, took 10,284 s and 1418 s; every
+bench below ran 9 to 26 % longer in the later run, so the margin to the
+budget is 2 to 17 %. The run of commit 48a7f12, with four fewer power-up
+records, had printed 17,505 s; the difference was not run down. The
+longest single run was 303 s (powerup), within the 12 minutes. The table
+below gives each bench's run seconds in the run of 145121b, from its run
 folders (`python3 -m haadex.cputime build/signoff/rx/spec`), with eight
 runs side by side, so a run's seconds are a little over its CPU time.
 
 | Bench | Runs | Seconds | Longest run |
 |-------|------|---------|-------------|
-| errors | 48 | 2499 | 239 |
-| powerup | 8 | 1837 | 257 |
-| sens | 10 | 1520 | 235 |
-| stability | 8 | 1044 | 135 |
-| latency | 8 | 895 | 136 |
-| step | 4 | 866 | 250 |
-| offset | 120 | 852 | 9 |
-| kick | 3 | 580 | 197 |
-| model | 7 | 212 | 77 |
-| leak | 4 | 198 | 51 |
-| scres | 4 | 178 | 47 |
-| noise | 4 | 44 | 12 |
-| sink_ac | 4 | 19 | 6 |
-| all ngspice runs | 232 | 10746 | |
+| errors | 48 | 2850 | 261 |
+| powerup | 8 | 2090 | 303 |
+| sens | 10 | 1740 | 275 |
+| stability | 8 | 1283 | 168 |
+| offset | 120 | 1053 | 16 |
+| step | 4 | 1033 | 284 |
+| latency | 8 | 983 | 135 |
+| kick | 3 | 635 | 214 |
+| model | 7 | 236 | 95 |
+| leak | 4 | 218 | 58 |
+| scres | 4 | 207 | 57 |
+| noise | 4 | 51 | 14 |
+| sink_ac | 4 | 24 | 7 |
+| all ngspice runs | 232 | 12404 | |
 
-The three planted faults of `rx.toml` took 106 s (the faults check),
+The three planted faults of `rx.toml` took 97 s (the faults check),
 and the sampler and sense-amplifier configurations under a minute each. The sense amplifier's tail is drawn
 as 12 fingers of 8 um, so each extracted amplifier has 52 MOS devices
 rather than 104, which took the whole run of that time from 25,016 to
